@@ -1,0 +1,169 @@
+.. ------------------------------------------------------------------
+.. primitives.rst   datasheet of the layout primitives
+.. ------------------------------------------------------------------
+
+===========================
+Layout primitives of sg13hv
+===========================
+
+The primitives are Python functions of their sizes that return a flat
+cell. Devices come from the kit's Magic generators (sg13_hv_nmos,
+sg13_hv_pmos) with gate contacts on top only. The library joins the gate
+contacts on Metal1 and brings each source and drain strip down on Metal1
+to a Metal2 track of its own net. Every port is a label on metal in the
+top cell.
+
+1. Device wrappers
+==================
+
+Every device is checked before it is drawn. The limits below are refused
+with an error that names the parameter.
+
+.. list-table:: Device parameter checks
+   :header-rows: 1
+
+   * - Parameter
+     - Accepted
+   * - Model
+     - sg13_hv_nmos, sg13_hv_pmos
+   * - Channel length
+     - at least 0.45 um (NMOS) or 0.40 um (PMOS), on the 10 nm grid
+   * - Finger width
+     - at least 0.30 um, on the 10 nm grid
+   * - Finger count
+     - a whole number, at least 1
+   * - Kit
+     - ihp-sg13g2
+
+The router reads each device's shapes back from the generator once (one
+Magic run per size), so the strips and gate contacts that it joins are
+the ones that Magic draws.
+
+2. Transmission-gate switch
+===========================
+
+The switch passes a to b when clk is high and clkb low. A half-size dummy
+NMOS and PMOS sit on b, with source and drain both on b and the gate on
+the opposite clock, so each takes up about half the channel charge that
+its main device releases at turn-off. The NMOS pair is ringed by a p-tap
+ring and the PMOS pair by an n-tap ring in its n-well.
+
+The ports are listed below in the order of the subcircuit.
+
+.. list-table:: Switch ports
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - a
+     - input (sampled side)
+   * - b
+     - output, with the dummies
+   * - clk
+     - NMOS gate and PMOS dummy gate
+   * - clkb
+     - PMOS gate and NMOS dummy gate
+   * - VDD
+     - n-well ring
+   * - VSS
+     - p-tap ring
+
+The test cell has the size of the integrator's sampling switch, which is
+given below from frontend/sizing.py.
+
+.. list-table:: Switch test cell sizes
+   :header-rows: 1
+
+   * - Device
+     - W (um)
+     - L (um)
+     - Fingers
+   * - NMOS
+     - 1.4
+     - 0.45
+     - 2
+   * - PMOS
+     - 2.8
+     - 0.40
+     - 2
+   * - NMOS dummy
+     - 0.7
+     - 0.45
+     - 1
+   * - PMOS dummy
+     - 1.4
+     - 0.40
+     - 1
+
+The on-resistance bench (benches/switch.sp) sweeps the input from 1.25 V
+to 2.05 V with 1 mV across the switch and prints the largest resistance.
+The worst point lies at 2.05 V at every corner, where the NMOS is close to
+its threshold with body effect. The figures below are from
+``signoff run signoff/primitives.toml`` on the extracted switch with wire
+resistance.
+
+.. list-table:: Switch on-resistance
+   :header-rows: 1
+
+   * - Corner
+     - ron_ohm
+     - Limit
+   * - typical (tt, 27 C)
+     - 2261
+     - 5000 max
+   * - slow-hot (ss, 85 C)
+     - 3181
+     - 5000 max
+   * - fast-cold (ff, -40 C)
+     - 1497
+     - 5000 max
+
+The same bench on the schematic netlist gave 2246, 3164 and 1482 ohm, so
+the wiring adds about 15 ohm. A first-order estimate at 2.05 V and the
+typical corner, ``R = 1 / (k'n (W/L)n (Vgs - Vtn) + k'p (W/L)p (Vsg - |Vtp|))``,
+gives 2.0 kOhm with k'n = 163 uA/V^2, k'p = 50 uA/V^2 (from the gds of
+single devices at 1 mV drain-source) and the model's thresholds at the
+bias with body effect (0.96 V and 1.06 V). It lies 10 % under the
+simulated 2.25 kOhm, because the PMOS mobility falls more at its larger
+overdrive than the estimate assumes.
+
+3. Guard rings
+==============
+
+A ring is drawn around a given inner box and grows with it. Its diffusion
+is 0.36 um wide with a 0.20 um contact strip along its middle and
+0.30 um of Metal1 over it, closed on all three layers. The p-tap ring is
+plain p+ diffusion in the substrate (port VSS). The n-tap ring is n+
+diffusion in an n-well that extends 0.40 um past its outer edge and fills
+its inside (port VDD). Taps carry no thick-oxide marker of their own.
+Signals leave a ring on Metal2.
+
+The test cells guard_ptap and guard_nwell hold one hv NMOS and one hv PMOS
+(W = 4 um, L = 1 um, 4 fingers) inside their rings, with ports d, g, s and
+the ring's net.
+
+4. Sign-off state
+=================
+
+The cells below pass the kit's DRC deck, LVS and extraction in
+``signoff run signoff/primitives.toml``.
+
+.. list-table:: Test cells
+   :header-rows: 1
+
+   * - Cell
+     - Area (um^2)
+     - Devices
+   * - switch
+     - 134.1
+     - 4
+   * - guard_ptap
+     - 53.6
+     - 1
+   * - guard_nwell
+     - 80.8
+     - 1
+
+The switch's area is set mostly by the n-well that the PMOS generator
+draws 0.62 um past each device's diffusion, which the spacing between the
+devices follows. It has not been compacted yet.

@@ -1,0 +1,72 @@
+# ------------------------------------------------------------------
+# testcells.py   primitive test cells from the sizing source
+# ------------------------------------------------------------------
+from sg13hv import route
+from sg13hv.cell import Cell
+from sg13hv.devices import mos, split_width
+from sg13hv.geometry import Rect, bounding
+from sg13hv.guard import guard_ring
+from sg13hv.switch import switch as switch_primitive
+
+from .sizing import sizes
+
+RING_MARGIN = 600
+PORT_REACH = 1200
+
+
+def device(prefix, model, values=None):
+    """The MOS that the schematic holds under size keys PREFIX_*."""
+    values = values or sizes()
+    fingers = values[f"{prefix}_fingers"]
+    return mos(model, split_width(values[f"{prefix}_w"], fingers), values[f"{prefix}_l"], fingers)
+
+
+def switch(values=None, root="build/probe"):
+    return switch_primitive(device("switch_nmos", "sg13_hv_nmos", values),
+                            device("switch_pmos", "sg13_hv_pmos", values),
+                            device("switch_dummy_nmos", "sg13_hv_nmos", values),
+                            device("switch_dummy_pmos", "sg13_hv_pmos", values),
+                            name="switch", root=root)
+
+
+def _guarded(name, kind, transistor, root):
+    """One device in a guard ring, with ports d g s and the ring's net."""
+    cell = Cell(name)
+    placed = cell.place(transistor, 0, 0, root)
+    strap = route.gate_strap(cell, placed)
+    gate = route.gate_via(cell, strap)
+    nets = ["s" if index % 2 == 0 else "d" for index in range(transistor.fingers + 1)]
+    found = route.tracks(cell, [(placed, nets)], ["d", "s"], placed.bbox.y0 - route.TRACK_HEIGHT,
+                         placed.bbox.x0, placed.bbox.x1)
+    inner = bounding([placed.bbox, gate] + list(found.values()))
+    ring = guard_ring(kind, inner.grown(RING_MARGIN))
+    cell.add(ring, prefix="ring_")
+    outside = ring.bbox()
+
+    # Tracks out to the left, gate up over the ring
+    for net, track in found.items():
+        left = outside.x0 - PORT_REACH
+        cell.paint("metal2", Rect(left, track.y0, track.x1, track.y1))
+        cell.port(net, "metal2", Rect(left, track.y0, left + route.WIRE_WIDTH, track.y1))
+    top = outside.y1 + PORT_REACH
+    stub = route.vertical(cell, "metal2", gate.center_x, gate.y0, top)
+    cell.port("g", "metal2", Rect(stub.x0, top - route.WIRE_WIDTH, stub.x1, top))
+    net = "VSS" if kind == "ptap" else "VDD"
+    pin = cell.pins[f"ring_{net}"]
+    cell.port(net, pin.layer, pin.rect)
+    return cell
+
+
+def guard_ptap(values=None, root="build/probe"):
+    return _guarded("guard_ptap", "ptap", device("guard_ptap_nmos", "sg13_hv_nmos", values), root)
+
+
+def guard_nwell(values=None, root="build/probe"):
+    return _guarded("guard_nwell", "nwell", device("guard_nwell_pmos", "sg13_hv_pmos", values), root)
+
+
+CELLS = {
+    "switch": switch,
+    "guard_ptap": guard_ptap,
+    "guard_nwell": guard_nwell,
+}

@@ -1,0 +1,95 @@
+# ------------------------------------------------------------------
+# cell.py   a flat cell of shapes, generated devices and ports
+# ------------------------------------------------------------------
+import re
+from dataclasses import dataclass
+
+from .devices import Placed, probe
+from .geometry import Rect, bounding, centered
+from .kit import KIT, VIA_PAD, VIA_SIZE, check_kit
+
+PAINT_LAYERS = {
+    "nwell", "psd", "nsd", "psc", "nsc",
+    "metal1", "via1", "metal2", "via2", "metal3",
+}
+PORT_LAYERS = {"metal1", "metal2", "metal3"}
+VIA_LAYERS = {"via1": ("metal1", "metal2"), "via2": ("metal2", "metal3")}
+
+
+@dataclass(frozen=True)
+class Pin:
+    layer: str
+    rect: Rect
+
+
+class Cell:
+    """Layout of one cell: paint, generated devices and labelled ports.
+
+    A cell that is added to another is copied into it flat, and its ports
+    become pins of the parent that routing can find by name.
+    """
+
+    def __init__(self, name, kit=KIT):
+        check_kit(kit)
+        if not re.fullmatch(r"[A-Za-z][A-Za-z0-9_]*", name):
+            raise ValueError(f"bad cell name {name!r}")
+        self.name = name
+        self.kit = kit
+        self.shapes = []
+        self.devices = []
+        self.ports = {}
+        self.pins = {}
+
+    # Drawing
+    def paint(self, layer, rect):
+        if layer not in PAINT_LAYERS:
+            raise ValueError(f"layer {layer!r} is not one this library paints")
+        if rect.width <= 0 or rect.height <= 0:
+            raise ValueError(f"empty {layer} rectangle {rect}")
+        self.shapes.append((layer, rect))
+        return rect
+
+    def via(self, layer, x, y):
+        """A via centred at (x, y) with a pad on both metals."""
+        lower, upper = VIA_LAYERS[layer]
+        self.paint(layer, centered(x, y, VIA_SIZE, VIA_SIZE))
+        pad = centered(x, y, VIA_PAD, VIA_PAD)
+        self.paint(lower, pad)
+        self.paint(upper, pad)
+        return pad
+
+    def place(self, device, x, y, root="build/probe"):
+        """Generate DEVICE with the lower-left corner of its box at (x, y)."""
+        placed = Placed(device, probe(device, root), x, y)
+        self.devices.append(placed)
+        return placed
+
+    def port(self, name, layer, rect):
+        if layer not in PORT_LAYERS:
+            raise ValueError(f"port {name} must be on metal, not {layer}")
+        if name in self.ports:
+            raise ValueError(f"port {name} is defined twice in {self.name}")
+        if not any(shape_layer == layer and _covers(shape, rect) for shape_layer, shape in self.shapes):
+            raise ValueError(f"port {name} of {self.name} is not on drawn {layer}")
+        self.ports[name] = Pin(layer, rect)
+        return rect
+
+    def add(self, other, dx=0, dy=0, prefix=""):
+        """Copy OTHER into this cell, moved by (dx, dy)."""
+        if other.kit != self.kit:
+            raise ValueError(f"{other.name} is drawn for {other.kit}, {self.name} for {self.kit}")
+        self.shapes.extend((layer, rect.moved(dx, dy)) for layer, rect in other.shapes)
+        self.devices.extend(Placed(d.device, d.layout, d.x + dx, d.y + dy) for d in other.devices)
+        for name, pin in list(other.ports.items()) + list(other.pins.items()):
+            self.pins[prefix + name] = Pin(pin.layer, pin.rect.moved(dx, dy))
+        return self
+
+    # Extent
+    def bbox(self):
+        rects = [rect for _, rect in self.shapes] + [device.bbox for device in self.devices]
+        rects += [device.well for device in self.devices if device.well is not None]
+        return bounding(rects)
+
+
+def _covers(outer, inner):
+    return outer.x0 <= inner.x0 and outer.y0 <= inner.y0 and inner.x1 <= outer.x1 and inner.y1 <= outer.y1

@@ -1,0 +1,47 @@
+# ------------------------------------------------------------------
+# test_netlist.py   xschem netlister on the switch
+# ------------------------------------------------------------------
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from frontend import netlist, sizing  # noqa: E402
+
+
+def number(value):
+    return float(re.fullmatch(r"([0-9.eE+-]+)u?", value).group(1))
+
+
+def test_switch_ports_and_sizes():
+    lines = netlist.netlist("switch", ROOT).read_text().splitlines()
+    subckt = next(line for line in lines if line.lower().startswith(".subckt"))
+    assert subckt.split()[1:] == ["switch", "a", "b", "clk", "clkb", "VDD", "VSS"]
+
+    # Device sizes
+    keys = {"XM1": "switch_nmos", "XM2": "switch_pmos",
+            "XM3": "switch_dummy_nmos", "XM4": "switch_dummy_pmos"}
+    sizes = sizing.sizes()
+    devices = {line.split()[0]: dict(field.split("=") for field in line.split()[6:])
+               for line in lines if line.startswith("XM")}
+    assert devices.keys() == keys.keys()
+    for name, key in keys.items():
+        assert number(devices[name]["w"]) == pytest.approx(sizes[f"{key}_w"])
+        assert number(devices[name]["l"]) == pytest.approx(sizes[f"{key}_l"])
+        assert int(devices[name]["ng"]) == sizes[f"{key}_fingers"]
+
+
+def test_missing_schematic_fails():
+    with pytest.raises(netlist.NetlistError, match="no schematic"):
+        netlist.netlist("no_such_cell", ROOT)
+    assert netlist.main(["no_such_cell"]) == 1
+
+
+def test_missing_xschem_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(netlist.NetlistError, match="xschem not found"):
+        netlist.netlist("switch", ROOT)

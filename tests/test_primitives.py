@@ -1,0 +1,86 @@
+# ------------------------------------------------------------------
+# test_primitives.py   switch and guard-ring primitives
+# ------------------------------------------------------------------
+import pytest
+
+from frontend import testcells
+from sg13hv.devices import mos
+from sg13hv.geometry import Rect
+from sg13hv.guard import RING_WIDTH, guard_ring
+from sg13hv.switch import switch
+
+NMOS = mos("sg13_hv_nmos", 0.7, 0.45, 2)
+PMOS = mos("sg13_hv_pmos", 1.4, 0.40, 2)
+HALF_NMOS = mos("sg13_hv_nmos", 0.7, 0.45, 1)
+HALF_PMOS = mos("sg13_hv_pmos", 1.4, 0.40, 1)
+
+
+# Guard rings
+@pytest.mark.parametrize("kind, contact, net", [("ptap", "psc", "VSS"), ("nwell", "nsc", "VDD")])
+def test_ring_is_closed_and_contacted(kind, contact, net):
+    inner = Rect(0, 0, 5000, 3000)
+    ring = guard_ring(kind, inner)
+    outer = inner.grown(RING_WIDTH)
+    for layer in ("metal1", contact):
+        sides = [rect for name, rect in ring.shapes if name == layer]
+        assert len(sides) == 4
+        # Every side touches the two sides across the corners
+        horizontal = [rect for rect in sides if rect.width > rect.height]
+        vertical = [rect for rect in sides if rect.height > rect.width]
+        assert len(horizontal) == 2 and len(vertical) == 2
+        for across in vertical:
+            for side in horizontal:
+                assert across.overlaps(side)
+    assert ring.bbox().x0 <= outer.x0
+    assert net in ring.ports
+    assert any(name == "nwell" for name, _ in ring.shapes) == (kind == "nwell")
+
+
+def test_ring_size_follows_its_inside():
+    small = guard_ring("ptap", Rect(0, 0, 2000, 2000)).bbox()
+    large = guard_ring("ptap", Rect(0, 0, 8000, 2000)).bbox()
+    assert large.width - small.width == 6000
+
+
+def test_ring_too_small_is_refused():
+    with pytest.raises(ValueError, match="under"):
+        guard_ring("ptap", Rect(0, 0, 995, 2000))
+    guard_ring("ptap", Rect(0, 0, 1000, 1000))
+
+
+def test_unknown_ring_is_refused():
+    with pytest.raises(ValueError, match="unknown guard ring"):
+        guard_ring("pwell", Rect(0, 0, 2000, 2000))
+
+
+# Switch
+def test_switch_ports(tmp_path):
+    cell = switch(NMOS, PMOS, HALF_NMOS, HALF_PMOS, root=str(tmp_path))
+    assert list(cell.ports) == ["a", "b", "clk", "clkb", "VDD", "VSS"]
+    assert len(cell.devices) == 4
+
+
+@pytest.mark.parametrize("dummy_nmos, dummy_pmos", [
+    (NMOS, HALF_PMOS),
+    (HALF_NMOS, PMOS),
+    (mos("sg13_hv_nmos", 0.7, 0.5, 1), HALF_PMOS),
+    (mos("sg13_hv_nmos", 0.35, 0.45, 2), HALF_PMOS),
+])
+def test_switch_dummy_not_half_is_refused(dummy_nmos, dummy_pmos, tmp_path):
+    with pytest.raises(ValueError, match="dummy"):
+        switch(NMOS, PMOS, dummy_nmos, dummy_pmos, root=str(tmp_path))
+
+
+def test_switch_with_swapped_devices_is_refused(tmp_path):
+    with pytest.raises(ValueError, match="sg13_hv_nmos and an sg13_hv_pmos"):
+        switch(PMOS, NMOS, HALF_PMOS, HALF_NMOS, root=str(tmp_path))
+
+
+# Test cells
+@pytest.mark.parametrize("name, ports", [
+    ("guard_ptap", ["d", "s", "g", "VSS"]),
+    ("guard_nwell", ["d", "s", "g", "VDD"]),
+])
+def test_guard_cells_ports(name, ports, tmp_path):
+    cell = testcells.CELLS[name](root=str(tmp_path))
+    assert sorted(cell.ports) == sorted(ports)

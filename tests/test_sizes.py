@@ -1,0 +1,58 @@
+# ------------------------------------------------------------------
+# test_sizes.py   schematic and layout read the same sizes
+# ------------------------------------------------------------------
+import re
+from pathlib import Path
+
+import pytest
+
+from frontend import netlist, sizing, testcells
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def _nanometres(value):
+    number, scale = re.fullmatch(r"([0-9.]+)(u?)", value).groups()
+    return round(float(number) * (1000 if scale else 1e9))
+
+
+def schematic_devices(cell):
+    found = []
+    for line in netlist.netlist(cell, ROOT).read_text().splitlines():
+        fields = line.split()
+        if not fields or not fields[0].upper().startswith("XM"):
+            continue
+        values = dict(field.split("=") for field in fields[6:])
+        found.append((fields[5], _nanometres(values["w"]), _nanometres(values["l"]), int(values["ng"])))
+    return sorted(found)
+
+
+def layout_devices(cell, root):
+    drawn = testcells.CELLS[cell](root=str(root))
+    return sorted((placed.device.model, placed.device.finger_width * placed.device.fingers,
+                   placed.device.length, placed.device.fingers) for placed in drawn.devices)
+
+
+@pytest.mark.parametrize("cell", sorted(testcells.CELLS))
+def test_schematic_and_layout_hold_the_same_devices(cell, tmp_path):
+    schematic = schematic_devices(cell)
+    assert schematic, f"no devices in the {cell} netlist"
+    assert schematic == layout_devices(cell, tmp_path)
+
+
+def test_dummies_are_half_the_switch():
+    values = sizing.sizes()
+    for kind in ("nmos", "pmos"):
+        assert values[f"switch_dummy_{kind}_w"] * 2 == pytest.approx(values[f"switch_{kind}_w"])
+        assert values[f"switch_dummy_{kind}_fingers"] * 2 == values[f"switch_{kind}_fingers"]
+
+
+def test_odd_switch_fingers_are_refused():
+    with pytest.raises(ValueError, match="even finger count"):
+        sizing._with_dummies(dict(sizing.SWITCH, switch_nmos_fingers=3))
+
+
+def test_size_array_is_tcl():
+    text = sizing.tcl_array({"a_w": 1.4, "a_fingers": 2})
+    assert "set ::size(a_w) 1.4\n" in text
+    assert "set ::size(a_fingers) 2\n" in text

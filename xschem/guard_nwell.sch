@@ -1,0 +1,33 @@
+v {xschem version=3.4.7 file_version=1.2
+* ------------------------------------------------------------------
+* guard_nwell.sch   hv PMOS inside an n-well guard ring
+* ------------------------------------------------------------------
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -300 -100 0 0 {name=p1 lab=d}
+C {ipin.sym} -300 -70 0 0 {name=p2 lab=g}
+C {iopin.sym} -300 -40 0 0 {name=p3 lab=s}
+C {iopin.sym} -300 -10 0 0 {name=p4 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1
+w="tcleval([set ::size(guard_nwell_pmos_w)]u)"
+l="tcleval([set ::size(guard_nwell_pmos_l)]u)"
+ng="tcleval([set ::size(guard_nwell_pmos_fingers)])"
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+N 20 -30 20 -60 {lab=s}
+N 20 30 20 60 {lab=d}
+N -60 0 -20 0 {lab=g}
+N 20 0 60 0 {lab=VDD}
+C {lab_pin.sym} 20 -60 1 1 {name=lM1t sig_type=std_logic lab=s}
+C {lab_pin.sym} 20 60 3 1 {name=lM1b sig_type=std_logic lab=d}
+C {lab_pin.sym} -60 0 0 0 {name=lM1g sig_type=std_logic lab=g}
+C {lab_pin.sym} 60 0 2 0 {name=lM1s sig_type=std_logic lab=VDD}
+C {guard_ring_nwell.sym} 300 0 0 0 {name=x1}
+N 220 -10 200 -10 {lab=VDD}
+C {lab_pin.sym} 200 -10 0 0 {name=lring sig_type=std_logic lab=VDD}
