@@ -118,12 +118,15 @@ resistance.
      - 1497
      - 5000 max
 
-The same bench on the schematic netlist gave 2246, 3164 and 1482 ohm, so
-the wiring adds about 15 ohm. A first-order estimate at 2.05 V and the
+The same bench on the schematic netlist (``signoff sim`` with
+``--schematic``) gives 2246, 3164 and 1482 ohm, so the wiring adds about
+15 ohm. A first-order estimate at 2.05 V and the
 typical corner, ``R = 1 / (k'n (W/L)n (Vgs - Vtn) + k'p (W/L)p (Vsg - |Vtp|))``,
-gives 2.0 kOhm with k'n = 163 uA/V^2, k'p = 50 uA/V^2 (from the gds of
-single devices at 1 mV drain-source) and the model's thresholds at the
-bias with body effect (0.96 V and 1.06 V). It lies 10 % under the
+gives 2.0 kOhm with k'n = 163 uA/V^2, k'p = 50 uA/V^2 and the model's
+thresholds at that bias with body effect (0.96 V and 1.06 V). The k' and
+threshold values were read from .op runs of single devices at the typical
+corner (gds at 1 mV drain-source), made while the switch was sized. Those
+decks are not in the repository. It lies 10 % under the
 simulated 2.25 kOhm, because the PMOS mobility falls more at its larger
 overdrive than the estimate assumes.
 
@@ -155,15 +158,17 @@ The cells below pass the kit's DRC deck, LVS and extraction in
      - Area (um^2)
      - Devices
    * - switch
-     - 134.1
+     - 98.9
      - 4
    * - guard_ptap
      - 53.6
      - 1
    * - guard_nwell
-     - 80.8
+     - 65.6
      - 1
 
-The switch's area is set mostly by the n-well that the PMOS generator
-draws 0.62 um past each device's diffusion, which the spacing between the
-devices follows. It has not been compacted yet.
+Devices are placed by their cores, without the n-well that the PMOS
+generator draws 0.62 um past the diffusion, so the two PMOS share one well
+at the normal device gap. Every tap keeps 0.6 um from the core of the
+nearest device. At 0.5 um the kit's deck reports TGO.b, the 0.27 um space
+from the thick-oxide marker to Activ outside it.

@@ -36,9 +36,9 @@ def _guarded(name, kind, transistor, root):
     strap = route.gate_strap(cell, placed)
     gate = route.gate_via(cell, strap)
     nets = ["s" if index % 2 == 0 else "d" for index in range(transistor.fingers + 1)]
-    found = route.tracks(cell, [(placed, nets)], ["d", "s"], placed.bbox.y0 - route.TRACK_HEIGHT,
-                         placed.bbox.x0, placed.bbox.x1)
-    inner = bounding([placed.bbox, gate] + list(found.values()))
+    found = route.tracks(cell, [(placed, nets)], ["d", "s"], placed.core.y0 - route.TRACK_HEIGHT,
+                         placed.core.x0, placed.core.x1)
+    inner = bounding([placed.core, gate] + list(found.values()))
     ring = guard_ring(kind, inner.grown(RING_MARGIN))
     cell.add(ring, prefix="ring_")
     outside = ring.bbox()

@@ -59,8 +59,14 @@ class Cell:
         return pad
 
     def place(self, device, x, y, root="build/probe"):
-        """Generate DEVICE with the lower-left corner of its box at (x, y)."""
-        placed = Placed(device, probe(device, root), x, y)
+        """Generate DEVICE with the lower-left corner of its core at (x, y).
+
+        The core is the device without the n-well that the generator draws
+        around a PMOS, so devices in one well can sit closer than their
+        wells' edges.
+        """
+        layout = probe(device, root)
+        placed = Placed(device, layout, x - (layout.core.x0 - layout.bbox.x0), y - (layout.core.y0 - layout.bbox.y0))
         self.devices.append(placed)
         return placed
 

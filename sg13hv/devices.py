@@ -94,6 +94,7 @@ class Layout:
     gate_contacts: list     # poly contacts, left to right
     gate_pads: list         # metal1 over each of them
     well: Rect = None
+    core: Rect = None        # everything but the well
     layers: dict = field(default_factory=dict)
 
 
@@ -145,7 +146,8 @@ def describe(layers, model, bbox_size=None):
         if not wells:
             raise DeviceError(f"generated {model} has no {kind['well']}")
         well = bounding(wells)
-    return Layout(bbox, contacts, strips, gates, pads, well, layers)
+    core = bounding(rect for layer, rects in layers.items() if layer != kind["well"] for rect in rects)
+    return Layout(bbox, contacts, strips, gates, pads, well, core, layers)
 
 
 _probed = {}
@@ -202,6 +204,10 @@ class Placed:
     @property
     def bbox(self):
         return self._move(self.layout.bbox)
+
+    @property
+    def core(self):
+        return self._move(self.layout.core)
 
     @property
     def strips(self):

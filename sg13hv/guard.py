@@ -27,6 +27,22 @@ def _frame(outer, width):
     ]
 
 
+def tap(cell, kind, rect):
+    """A contacted tap strip of RECT in CELL; returns its Metal1.
+
+    The strip is at least RING_WIDTH across, with a contact strip and
+    Metal1 along its middle.
+    """
+    style = RINGS[kind]
+    across = min(rect.width, rect.height)
+    if across < RING_WIDTH:
+        raise ValueError(f"tap {across} nm across is under {RING_WIDTH} nm")
+    cell.paint(style["diffusion"], rect)
+    metal = cell.paint("metal1", rect.grown(-(across - METAL_WIDTH) // 2))
+    cell.paint(style["contact"], rect.grown(-(across - CONTACT_WIDTH) // 2))
+    return metal
+
+
 def guard_ring(kind, inner, name=None, kit=KIT):
     """A closed tap ring whose inner edge is INNER (a Rect in nm).
 
@@ -45,17 +61,9 @@ def guard_ring(kind, inner, name=None, kit=KIT):
 
     if style["well"]:
         cell.paint("nwell", outer.grown(WELL_ENCLOSURE))
-    for side in _frame(outer, RING_WIDTH):
-        cell.paint(style["diffusion"], side)
-    metal_inset = (RING_WIDTH - METAL_WIDTH) // 2
-    metal_sides = _frame(outer.grown(-metal_inset), METAL_WIDTH)
-    for side in metal_sides:
-        cell.paint("metal1", side)
-    contact_inset = (RING_WIDTH - CONTACT_WIDTH) // 2
-    for side in _frame(outer.grown(-contact_inset), CONTACT_WIDTH):
-        cell.paint(style["contact"], side)
+    sides = [tap(cell, kind, side) for side in _frame(outer, RING_WIDTH)]
 
-    left = metal_sides[2]
+    left = sides[2]
     cell.port(style["net"], "metal1", Rect(left.x0, left.center_y - 150, left.x1, left.center_y + 150))
     return cell
 

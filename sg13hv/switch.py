@@ -9,7 +9,7 @@ from .kit import KIT
 
 DEVICE_GAP = 800
 RING_MARGIN = 600
-ROW_GAP = 1600
+ROW_GAP = 700
 LINE_GAP = 600
 
 
@@ -29,19 +29,19 @@ def _row(name, kind, main, dummy, main_gate, dummy_gate, order, kit, root):
     """Main device, its dummy, gate straps, tracks and a guard ring."""
     cell = Cell(name, kit)
     left = cell.place(main, 0, 0, root)
-    right = cell.place(dummy, left.bbox.x1 + DEVICE_GAP, 0, root)
+    right = cell.place(dummy, left.core.x1 + DEVICE_GAP, 0, root)
 
     gates = {}
     for placed, net in ((left, main_gate), (right, dummy_gate)):
         strap = route.gate_strap(cell, placed)
         gates[net] = route.gate_via(cell, strap)
 
-    x0 = left.bbox.x0
-    x1 = right.bbox.x1
+    x0 = left.core.x0
+    x1 = right.core.x1
     found = route.tracks(cell, [(left, _alternate(main.fingers, "a", "b")),
                                 (right, ["b"] * (dummy.fingers + 1))],
-                         order, left.bbox.y0 - route.TRACK_HEIGHT, x0, x1)
-    inner = bounding([left.bbox, right.bbox] + list(found.values()) + list(gates.values()))
+                         order, min(left.core.y0, right.core.y0) - route.TRACK_HEIGHT, x0, x1)
+    inner = bounding([left.core, right.core] + list(found.values()) + list(gates.values()))
     ring = (ptap_ring if kind == "ptap" else nwell_ring)(inner.grown(RING_MARGIN), kit=kit)
     cell.add(ring, prefix="ring_")
     return cell, gates, found

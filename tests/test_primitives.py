@@ -6,7 +6,8 @@ import pytest
 from frontend import testcells
 from sg13hv.devices import mos
 from sg13hv.geometry import Rect
-from sg13hv.guard import RING_WIDTH, guard_ring
+from sg13hv.cell import Cell
+from sg13hv.guard import RING_WIDTH, guard_ring, tap
 from sg13hv.switch import switch
 
 NMOS = mos("sg13_hv_nmos", 0.7, 0.45, 2)
@@ -84,3 +85,11 @@ def test_switch_with_swapped_devices_is_refused(tmp_path):
 def test_guard_cells_ports(name, ports, tmp_path):
     cell = testcells.CELLS[name](root=str(tmp_path))
     assert sorted(cell.ports) == sorted(ports)
+
+
+def test_tap_narrower_than_a_ring_side_is_refused():
+    cell = Cell("taps")
+    with pytest.raises(ValueError, match="under 360"):
+        tap(cell, "ptap", Rect(0, 0, 2000, 350))
+    metal = tap(cell, "ptap", Rect(0, 0, 2000, 360))
+    assert metal.height == 300

@@ -1,0 +1,413 @@
+.. ------------------------------------------------------------------
+.. tools.rst   behaviour of the tools as run for this project
+.. ------------------------------------------------------------------
+
+==============
+Tool behaviour
+==============
+
+These are facts about the tools as they behave on this machine, with
+Magic 8.3.629, KLayout 0.30.8, xschem 3.4.7 and ngspice 45 on the IHP
+SG13G2 open PDK. Each was found, or checked against the tool notes, by
+running the command given beside it, mostly on a small test cell. The
+status column says whether the tool notes were confirmed or wrong, or
+whether the fact is new to them.
+
+
+1. Magic device generators
+==========================
+
+Magic was run in batch as shown below. The commands in the tables are lines
+of ``script.tcl``, which starts with ``load top -silent`` and, except in
+1.5, ``cellname delete (UNNAMED)``. Magic prints ``Using technology
+"ihp-sg13g2", version 1.0.0`` and runs Tcl 8.6.16.
+
+.. code-block:: sh
+
+   magic -dnull -noconsole \
+     -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc script.tcl
+
+The facts found on the hv NMOS generator are listed in the following table.
+
+.. list-table:: Magic facts
+   :header-rows: 1
+   :widths: 4 46 10 40
+
+   * - No.
+     - Fact
+     - Status
+     - Command
+   * - 1.1
+     - The MOS w is per finger. With w 1.0 and nf 2 the cell holds two
+       hvnmos gates of 0.5 um by 1.0 um each, so W is 2 um in the
+       schematic.
+     - confirmed
+     - ``magic::gencell sg13g2::sg13_hv_nmos x1 w 1.0 l 0.5 nf 2``, then
+       ``writeall force`` and the ``<< hvnmos >>`` rectangles of the .mag
+   * - 1.2
+     - Generating one device took 14 to 34 ms in three runs of six
+       devices each, which is more than the 12 to 23 ms in the tool notes.
+       The figure varied from run to run.
+     - wrong
+     - ``puts [time {magic::gencell sg13g2::sg13_hv_nmos x1 w 1.0 l 0.5 nf 2}]``,
+       which printed ``32506 microseconds per iteration`` on one run
+   * - 1.3
+     - A new device is placed with the lower-left corner of its bounding
+       box at the lower-left corner of the box. It is not centred on the
+       box. The device of 1.1, generated with the box at (5, 3) um, reads
+       ``5 3 7.06 4.74``.
+     - new
+     - ``box 5um 3um 5um 3um``, the gencell of 1.1, then
+       ``select cell x1`` and ``box values``
+   * - 1.4
+     - The generated cell name depends only on the parameters. The device
+       of 1.1 was named ``sg13_hv_nmos_PW6TYR`` in four runs in different
+       folders, whether it was generated first or after other devices. A
+       second instance with the same parameters in one run uses the same
+       cell, and w 2.0 nf 1 gives ``sg13_hv_nmos_PWKSYR``.
+     - new
+     - ``puts [instance list celldef x1]``
+   * - 1.5
+     - After ``load NAME -silent``, ``writeall force`` also tries to write
+       a cell ``(UNNAMED)``. It prints ``Must specify name for cell
+       (UNNAMED).`` on stdout and ``Can't write file named '(UNNAMED)'`` on
+       stderr. The message does not appear when ``cellname delete
+       (UNNAMED)`` follows the load.
+     - new
+     - ``load top -silent``, the gencell of 1.1, ``writeall force``
+   * - 1.6
+     - A layer name that does not exist prints ``Unrecognized layer:
+       nolayer`` and the list of layer names on stderr. Magic still exits
+       with 0.
+     - new
+     - ``box 0 0 1um 1um``, ``paint nolayer``, then ``echo $?`` in the
+       shell
+   * - 1.7
+     - A MOS width under the minimum prints ``Mos width must be >= 0.15
+       um`` on stderr and Magic exits with 0. The device is drawn anyway,
+       with ``w 0.15`` in the parameters stored in its .mag.
+     - new
+     - ``magic::gencell sg13g2::sg13_hv_nmos x2 w 0.1 l 0.5 nf 1``
+   * - 1.8
+     - Magic's Tcl has no ``clock`` command. The Tcl command ``time`` is
+       present and serves for timing.
+     - confirmed
+     - ``puts "[info commands clock]|[info commands time]"`` prints
+       ``|time``
+   * - 1.9
+     - A Tcl error in the script stops it at that line. Magic prints
+       ``Error parsing "script.tcl": invalid command name "clock"`` on
+       stderr, writes nothing that follows and exits with 0.
+     - new
+     - ``clock milliseconds`` in the script, then ``echo $?``
+
+With ``botc 0`` the generator keeps the cell's bounding box centred on the
+origin of the cell, but the diffusion moves down by 0.095 um. The table
+below gives the coordinates read from the .mag files written by ``writeall
+force`` for ``w 1.0 l 0.5 nf 2``, with and without ``botc 0``.
+
+.. list-table:: Effect of botc 0 on the generated cell
+   :header-rows: 1
+   :widths: 24 26 26 24
+
+   * - Parameters
+     - Bounding box (um)
+     - Gate and diffusion, y (um)
+     - Diffusion centre, y (um)
+   * - ``w 1.0 l 0.5 nf 2``
+     - x -1.03 to 1.03, y -0.87 to 0.87
+     - -0.50 to 0.50
+     - 0
+   * - ``w 1.0 l 0.5 nf 2 botc 0``
+     - x -1.03 to 1.03, y -0.775 to 0.775
+     - -0.595 to 0.405
+     - -0.095
+
+The coordinates come from the ``box`` line of each ``use`` in the top cell
+and from the ``<< hvnmos >>`` and ``<< hvndiff >>`` rectangles of the device
+cell, which is written at ``magscale 1 2`` (5 nm a unit). A device made with
+``botc 0`` and placed by its bounding box therefore has its channel 0.095 um
+lower than one made without it.
+
+
+2. KLayout SG13_dev PCells
+==========================
+
+KLayout was run as shown below. The script makes a ``pya.Layout()``, sets
+its ``technology_name`` to ``"sg13g2"`` and creates the cells with
+string parameters.
+
+.. code-block:: sh
+
+   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r pcell.py
+
+The facts found on the nmosHV PCell are listed in the following table.
+
+.. list-table:: KLayout facts
+   :header-rows: 1
+   :widths: 4 46 10 40
+
+   * - No.
+     - Fact
+     - Status
+     - Command
+   * - 2.1
+     - The call works and returns a cell named ``nmosHV``. The whole run,
+       which made two cells, took about 2.3 s.
+     - confirmed
+     - ``layout.create_cell("nmosHV", "SG13_dev", {"w": "2u", "l": "0.5u",
+       "ng": "2"})``
+   * - 2.2
+     - The PCell w is the total width. For w 2u and ng 2 the Activ is
+       2.06 um by 1.0 um, crossed by two GatPoly strips of 0.5 um by
+       1.36 um.
+     - confirmed
+     - ``pya.Region(cell.begin_shapes_rec(layout.layer(1, 0))).bbox()``
+   * - 2.3
+     - The m parameter is accepted and ignored. The cells for m 1 and m 2
+       have the same shapes on every layer, and the XOR of the two holds
+       0 shapes. The second cell is named ``nmosHV$1`` and reads back
+       ``'m': '2'``.
+     - confirmed
+     - the call of 2.1 with ``"m": "1"`` and with ``"m": "2"``, then
+       ``(pya.Region(a) ^ pya.Region(b)).count()`` on each layer
+
+
+3. xschem
+=========
+
+The test schematic ``lib/switch.sch`` holds one kit ``sg13_hv_nmos`` with
+pins a and b, and ``lib/switch.sym`` is its symbol. It was netlisted as shown
+below, where ``LIBPATH`` stands for the library path setting named in the
+table and ``sizes.tcl`` holds ``array set ::size {sw_w 2.0}``.
+
+.. code-block:: sh
+
+   HOME=$DIR xschem -n -s -q -x \
+     --rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc \
+     --tcl 'set undo_type memory; set top_is_subckt 1; source sizes.tcl; LIBPATH' \
+     -o out --netlist_filename switch.spice lib/switch.sch
+
+The facts found on the netlister are listed in the following table.
+
+.. list-table:: xschem facts
+   :header-rows: 1
+   :widths: 4 46 10 40
+
+   * - No.
+     - Fact
+     - Status
+     - Command
+   * - 3.1
+     - A cell named switch takes its ports from xschem's own
+       ``devices/switch.sym`` when the project folder is appended at the
+       end of the library path. The netlist then starts with ``.subckt
+       switch P M CP CM TABLE``.
+     - new
+     - ``append XSCHEM_LIBRARY_PATH :[file normalize lib]``
+   * - 3.2
+     - With the project folder first in the library path, the same
+       schematic gives ``.subckt switch a b``.
+     - new
+     - ``set XSCHEM_LIBRARY_PATH [file normalize lib]:$XSCHEM_LIBRARY_PATH``
+   * - 3.3
+     - A Tcl error inside a tcleval attribute, here an unknown key, gives
+       ``XM1 b a a a sg13_hv_nmos w=?`` and a broken next line ``Xl=0.5u
+       ng=1 m=1``. xschem prints nothing and exits with 0.
+     - new
+     - ``w="tcleval([set ::size(sw_nokey)]u)"`` on the device, then
+       ``echo $?``
+   * - 3.4
+     - A value from the Tcl array sourced in --tcl reaches the netlist as
+       ``XM1 b a a a sg13_hv_nmos w=2.0u l=0.5u ng=1 m=1``.
+     - confirmed
+     - ``w="tcleval([set ::size(sw_w)]u)"`` on the device
+   * - 3.5
+     - Without ``set top_is_subckt 1`` in --tcl the subcircuit line comes
+       out commented, as ``**.subckt switch a b``.
+     - confirmed
+     - the command above without ``set top_is_subckt 1``
+   * - 3.6
+     - Netlisting the test cell took 0.04 s.
+     - confirmed
+     - ``time`` in the shell around the command above
+
+
+4. ngspice
+==========
+
+Each deck was run as ``ngspice -b DECK.sp`` with ``set num_threads=1`` in the
+.spiceinit beside it. The random sources were tested with the deck below,
+where the seed line is the one named in the results.
+
+.. code-block:: spice
+
+   * trrandom and trnoise under a fixed seed
+   .option seed=5
+   vr r 0 dc 0 trrandom(2 1n 0 1 0)
+   vn n 0 dc 0 trnoise(1 1n 0 0)
+   rr r 0 1k
+   rn n 0 1k
+   .tran 1n 10u
+   .meas tran rms_r rms v(r)
+   .meas tran rms_n rms v(n)
+   .end
+
+The printed rms values of the two sources are given in the following table.
+
+.. list-table:: rms of the random sources in repeated runs
+   :header-rows: 1
+   :widths: 34 8 26 32
+
+   * - Seed setting
+     - Runs
+     - rms_r, trrandom (V)
+     - rms_n, trnoise (V)
+   * - ``.option seed=5``
+     - 5
+     - 0.994097 in every run
+     - 0.832831, 0.845674, 0.834393, 0.847546, 0.849994
+   * - ``.option seed=6``
+     - 1
+     - 0.999608
+     - 0.841174
+   * - ``set rndseed=5`` in .control
+     - 2
+     - 1.00991, 0.996216
+     - 0.837616, 0.838159
+   * - ``set rndseed=5`` in .spiceinit
+     - 2
+     - 1.00373, 1.00798
+     - 0.846582, 0.848764
+
+The facts drawn from these runs and from a run with the kit's models are
+listed in the following table. The kit deck is an ``op`` of one
+``sg13_hv_nmos`` with w 2u, l 0.5u and ng 2 at 3.3 V on gate and drain, with
+``.lib cornerMOShv.lib mos_tt``.
+
+.. list-table:: ngspice facts
+   :header-rows: 1
+   :widths: 4 46 10 40
+
+   * - No.
+     - Fact
+     - Status
+     - Command
+   * - 4.1
+     - trrandom repeats exactly under ``.option seed`` and changes with
+       another seed.
+     - confirmed
+     - the deck above, run twice with seed 5 and once with seed 6
+   * - 4.2
+     - trnoise does not repeat under a fixed seed. Its rms differed by up
+       to 2 % over five runs, where the tool notes give about 1 %.
+     - confirmed
+     - the deck above, run five times with seed 5
+   * - 4.3
+     - ``set rndseed=5`` does not make trrandom repeat, whether it is set
+       in .control before ``tran`` or in .spiceinit. Only ``.option seed``
+       does.
+     - new
+     - the deck with ``set rndseed=5`` in place of ``.option seed=5``
+   * - 4.4
+     - With the kit's .spiceinit beside the deck and PDK=ihp-sg13g2, the
+       OSDI models load and the deck runs. It printed ``-i(vd) =
+       9.859310e-04``.
+     - confirmed
+     - ``cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit .`` and
+       ``PDK=ihp-sg13g2 ngspice -b nmos.sp``
+   * - 4.5
+     - With PDK left at the shell's default of sky130A, the kit's
+       .spiceinit fails with ``Error opening osdi lib
+       "$PDK_ROOT/sky130A/libs.tech/ngspice/osdi/psp103.osdi": No such file
+       or directory!`` for each of its four OSDI files. The model search
+       path is wrong as well, so the deck stops at ``Could not find library
+       file cornerMOShv.lib`` and ngspice exits with 1.
+     - confirmed
+     - ``ngspice -b nmos.sp; echo $?``
+
+
+5. signoff
+==========
+
+The following table gives what the help text of signoff says about the
+layouts that the project hands to it. Nothing was run for this section
+beyond the help command.
+
+.. list-table:: signoff facts
+   :header-rows: 1
+   :widths: 4 46 10 40
+
+   * - No.
+     - Fact
+     - Status
+     - Command
+   * - 5.1
+     - A .mag is judged as the GDS that Magic writes, in which the implants
+       and the thick-oxide marker grow back. The project hands signoff the
+       GDS written by Magic's ``gds write``, so the judged layout and the
+       written one are the same.
+     - confirmed
+     - ``signoff help drawn``
+   * - 5.2
+     - Magic writes rppd without EXTBlock (111/0), which must be added to
+       the GDS, and its resistors need ``bar 0`` for CntB.h1.
+     - confirmed
+     - ``signoff help drawn``
+   * - 5.3
+     - In a bench, trrandom repeats and trnoise does not, as found in
+       section 4.
+     - confirmed
+     - ``signoff help spec``
+
+
+6. Found while drawing the primitives
+=====================================
+
+The facts below were found while the switch and guard-ring test cells were
+drawn and run through ``signoff run signoff/primitives.toml``.
+
+.. list-table:: Facts from the primitive test cells
+   :header-rows: 1
+   :widths: 4 46 10 40
+
+   * - No.
+     - Fact
+     - Status
+     - Command
+   * - 6.1
+     - A tap 0.5 um from the edge of an hv device (poly and diffusion, not
+       the PMOS well) fails TGO.b, the 0.27 um space from ThickGateOx to
+       Activ outside it. At 0.6 um the deck is clean.
+     - new
+     - ``RING_MARGIN = 500`` in sg13hv/switch.py and
+       frontend/testcells.py, ``python3 -m frontend.layout`` and the run
+       above
+   * - 6.2
+     - A plain p+ tap ring (psd, psc and Metal1 painted in Magic) around an
+       hv NMOS, and an n+ ring in an n-well around an hv PMOS, pass the
+       kit's DRC deck and LVS. The substrate and the well take the ring's
+       net.
+     - confirmed
+     - ``signoff run signoff/primitives.toml``
+   * - 6.3
+     - A pending row NAME:* is reported as covering nothing by itself.
+       Each failing item needs its own row, such as
+       ``primitives:spec:pair_offset``.
+     - new
+     - ``signoff run signoff/primitives.toml`` with ``primitives:*`` in
+       signoff/pending
+   * - 6.4
+     - With ``parasitics = "rc"`` for the switch, the extracted on-resistance
+       rose by 14 to 17 ohm over the capacitance-only extraction, which is
+       the wire resistance.
+     - new
+     - a ``[[cell]]`` entry with ``parasitics = "rc"`` in
+       signoff/primitives.toml
+   * - 6.5
+     - The generator's cell box includes the n-well that it draws around a
+       PMOS, 0.62 um past the diffusion. Placing PMOS devices by that box
+       spaces them further than one shared well needs.
+     - new
+     - ``select cell x1`` and ``box values`` after generating an
+       sg13_hv_pmos

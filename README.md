@@ -54,9 +54,9 @@ The switch is extracted with wire resistance.
 
 | Cell | Area (um^2) |
 |---|---|
-| switch | 134.1 |
+| switch | 98.9 |
 | guard_ptap | 53.6 |
-| guard_nwell | 80.8 |
+| guard_nwell | 65.6 |
 
 ## Tools and packages
 
