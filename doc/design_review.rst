@@ -10,8 +10,8 @@ The plan of the front end went through a design review before any design
 work began. Its findings and the cases of a second review are kept here,
 each with the fix and with the test or run that covers it.
 
-The repository, the sign-off pipe, the transmission-gate switch and the
-guard rings are being built now. Every other cell, bench, script and fault
+So far the sign-off pipe, the transmission-gate switch and the guard
+rings are built. Every other cell, bench, script and fault
 belongs to a later step of the order of work (the plan, section 7), so the
 tests named below for those parts are planned and not yet run. Each one
 stays open in the pending list of sign-off under the row given in the

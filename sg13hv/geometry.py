@@ -6,14 +6,6 @@ from dataclasses import dataclass
 from .kit import GRID
 
 
-def to_grid(value_um):
-    """Micrometres to nanometres, refusing a value off Magic's grid."""
-    nanometres = round(value_um * 1000)
-    if abs(value_um * 1000 - nanometres) > 1e-6 or nanometres % GRID:
-        raise ValueError(f"{value_um} um is not on the {GRID} nm grid")
-    return nanometres
-
-
 @dataclass(frozen=True)
 class Rect:
     x0: int
