@@ -25,8 +25,8 @@ Two commands do all set-up on a fresh machine and run the work:
 
 CI runs `bash .ci/run`, which installs the system and Python packages it
 uses, runs both commands and prints signoff/pending at the end. On a clean
-clone with an empty HOME it took 53 s on this project's machine (two runs
-of CI on the first landing).
+clone with an empty HOME it took 28 s and 33 s in two runs on the
+development machine (8 cores), against a limit of 60 minutes.
 
 ## Sign-off
 
@@ -44,9 +44,10 @@ built. The limits and corners are locked copies in signoff/*.limits.toml.
 
 ## Figures
 
-The figures below come from `signoff run signoff/primitives.toml` on the
-first landing (build/signoff/primitives/spec/values.csv and report.json).
-The switch is extracted with wire resistance.
+The figures below come from `signoff run signoff/primitives.toml`, as
+written to build/signoff/primitives/spec/values.csv and report.json by the
+run in .ci/run on a clean clone. The switch is extracted with wire
+resistance.
 
 | Figure | Typical | Slow-hot | Fast-cold | Limit |
 |---|---|---|---|---|
