@@ -66,7 +66,9 @@ class Cell:
         wells' edges.
         """
         layout = probe(device, root)
-        placed = Placed(device, layout, x - (layout.core.x0 - layout.bbox.x0), y - (layout.core.y0 - layout.bbox.y0))
+        x -= layout.core.x0 - layout.bbox.x0
+        y -= layout.core.y0 - layout.bbox.y0
+        placed = Placed(device, layout, x, y)
         self.devices.append(placed)
         return placed
 

@@ -75,6 +75,8 @@ def switch(nmos, pmos, dummy_nmos, dummy_pmos, name="switch", kit=KIT, root="bui
     ports = {}
     for net in order:
         track = lower_tracks[net]
+        if (track.y0, track.y1) != (upper_tracks[net].y0, upper_tracks[net].y1):
+            raise ValueError(f"track {net} lies at different heights in the two rows")
         line = cell.paint("metal2", Rect(left, track.y0, right, track.y1))
         ports[net] = Rect(left, line.y0, left + route.WIRE_WIDTH, line.y1)
 
