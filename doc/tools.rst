@@ -380,9 +380,8 @@ drawn and run through ``signoff run signoff/primitives.toml``.
        the PMOS well) fails TGO.b, the 0.27 um space from ThickGateOx to
        Activ outside it. At 0.6 um the deck is clean.
      - new
-     - ``RING_MARGIN = 500`` in sg13hv/switch.py and
-       frontend/testcells.py, ``python3 -m frontend.layout`` and the run
-       above
+     - ``DEVICE_CLEARANCE = 500`` in sg13hv/guard.py,
+       ``python3 -m frontend.layout`` and the run above
    * - 6.2
      - A plain p+ tap ring (psd, psc and Metal1 painted in Magic) around an
        hv NMOS, and an n+ ring in an n-well around an hv PMOS, pass the

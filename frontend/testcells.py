@@ -5,12 +5,11 @@ from sg13hv import route
 from sg13hv.cell import Cell
 from sg13hv.devices import mos, split_width
 from sg13hv.geometry import Rect, bounding
-from sg13hv.guard import guard_ring
+from sg13hv.guard import DEVICE_CLEARANCE, guard_ring
 from sg13hv.switch import switch as switch_primitive
 
 from .sizing import sizes
 
-RING_MARGIN = 600
 PORT_REACH = 1200
 
 
@@ -39,7 +38,7 @@ def _guarded(name, kind, transistor, root):
     found = route.tracks(cell, [(placed, nets)], ["d", "s"], placed.core.y0 - route.TRACK_HEIGHT,
                          placed.core.x0, placed.core.x1)
     inner = bounding([placed.core, gate] + list(found.values()))
-    ring = guard_ring(kind, inner.grown(RING_MARGIN))
+    ring = guard_ring(kind, inner.grown(DEVICE_CLEARANCE))
     cell.add(ring, prefix="ring_")
     outside = ring.bbox()
 

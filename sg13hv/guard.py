@@ -11,6 +11,10 @@ METAL_WIDTH = 300
 WELL_ENCLOSURE = 400
 MIN_INNER = 1000
 
+# Space from a device's core to the inner edge of its ring. At 500 nm the
+# kit's deck reports TGO.b, the thick-oxide marker to outside Activ.
+DEVICE_CLEARANCE = 600
+
 RINGS = {
     "ptap": {"diffusion": "psd", "contact": "psc", "net": "VSS", "well": False},
     "nwell": {"diffusion": "nsd", "contact": "nsc", "net": "VDD", "well": True},

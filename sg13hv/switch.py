@@ -4,11 +4,10 @@
 from . import route
 from .cell import Cell
 from .geometry import Rect, bounding
-from .guard import nwell_ring, ptap_ring
+from .guard import DEVICE_CLEARANCE, guard_ring
 from .kit import KIT
 
 DEVICE_GAP = 800
-RING_MARGIN = 600
 ROW_GAP = 700
 LINE_GAP = 600
 
@@ -42,7 +41,7 @@ def _row(name, kind, main, dummy, main_gate, dummy_gate, order, kit, root):
                                 (right, ["b"] * (dummy.fingers + 1))],
                          order, min(left.core.y0, right.core.y0) - route.TRACK_HEIGHT, x0, x1)
     inner = bounding([left.core, right.core] + list(found.values()) + list(gates.values()))
-    ring = (ptap_ring if kind == "ptap" else nwell_ring)(inner.grown(RING_MARGIN), kit=kit)
+    ring = guard_ring(kind, inner.grown(DEVICE_CLEARANCE), kit=kit)
     cell.add(ring, prefix="ring_")
     return cell, gates, found
 
