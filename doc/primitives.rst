@@ -16,8 +16,12 @@ top cell.
 1. Device wrappers
 ==================
 
-Every device is checked before it is drawn. The limits below are refused
-with an error that names the parameter.
+A device is held as a record of its model, finger width, channel length
+and finger count, with the sizes in whole nanometres. The record checks
+itself when it is made, so every device that reaches a cell has passed
+the limits below, whether it came from ``mos()`` in micrometres or from
+``Mos`` in nanometres. A value outside them is refused with a DeviceError
+that names the parameter.
 
 .. list-table:: Device parameter checks
    :header-rows: 1
@@ -27,13 +31,24 @@ with an error that names the parameter.
    * - Model
      - sg13_hv_nmos, sg13_hv_pmos
    * - Channel length
-     - at least 0.45 um (NMOS) or 0.40 um (PMOS), on the 10 nm grid
+     - 0.45 um (NMOS) or 0.40 um (PMOS) to 100 um, on the 10 nm grid
    * - Finger width
-     - at least 0.30 um, on the 10 nm grid
+     - 0.30 um to 100 um, on the 10 nm grid
    * - Finger count
-     - a whole number, at least 1
+     - a whole number from 1 to 100
    * - Kit
-     - ihp-sg13g2
+     - ihp-sg13g2 (checked by ``mos()``)
+
+The upper bounds lie under 300 um and 400 um, which the smallest legal
+width and length become when they are written in nanometres and passed to
+``mos()``. Such a slip is refused instead of drawn (1000 for a 1 um finger
+would be a 1 mm finger). The finger count bound likewise refuses a finger
+width in nanometres given as the count. A larger device must be drawn as
+several.
+
+``Mos`` takes integers only. ``mos()`` takes real numbers and refuses a
+size that is not a whole number of nanometres (0.3004 um). Strings, None,
+bool, infinity and NaN are refused on both paths.
 
 The router reads each device's shapes back from the generator once (one
 Magic run per size), so the strips and gate contacts that it joins are

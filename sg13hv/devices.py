@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------
 # devices.py   hv MOS wrappers over the kit's Magic generators
 # ------------------------------------------------------------------
+import numbers
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -14,8 +15,15 @@ MOS_MODELS = {
     "sg13_hv_nmos": {"min_length": 450, "contact": "hvndiffc", "well": None},
     "sg13_hv_pmos": {"min_length": 400, "contact": "hvpdiffc", "well": "nwell"},
 }
+
+# Size limits in nanometres
+# Every upper bound lies under the smallest legal size in nm read as um,
+# so a size in nanometres passed to mos() is refused.
 MIN_FINGER_WIDTH = 300
-SIZE_GRID = 10
+MAX_FINGER_WIDTH = 100000   # 0.30 um typed as 300 would be a 300 um finger
+MAX_LENGTH       = 100000   # 0.40 um typed as 400 would be a 400 um channel
+MAX_FINGERS      = 100      # a finger width in nm given as the count is 300 or more
+SIZE_GRID        = 10
 
 # Gate contacts on top only, so the source and drain straps can leave
 # downwards; vias are drawn by the router, not by the generator.
@@ -26,23 +34,75 @@ class DeviceError(ValueError):
     pass
 
 
-def _on_size_grid(value, what):
+# ==================================================================
+# Parameter checks
+# ==================================================================
+
+def _micrometres(nanometres):
+    # Integer arithmetic, because a huge value would overflow a float
+    whole, rest = divmod(abs(nanometres), 1000)
+    sign = "-" if nanometres < 0 else ""
+    return f"{sign}{whole}.{rest:03d}".rstrip("0").rstrip(".") + " um"
+
+
+def _check_size(value, what, minimum, maximum, minimum_name="the minimum"):
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise DeviceError(f"{what} {value!r} is not a whole number of nanometres")
+    if value % SIZE_GRID:
+        raise DeviceError(f"{what} {_micrometres(value)} is off the {SIZE_GRID} nm grid")
+    if value < minimum:
+        raise DeviceError(f"{what} {_micrometres(value)} is under {minimum_name} of {_micrometres(minimum)}")
+    if value > maximum:
+        raise DeviceError(f"{what} {_micrometres(value)} is over the maximum of {_micrometres(maximum)}")
+
+
+def _check_fingers(fingers):
+    if isinstance(fingers, bool) or not isinstance(fingers, int):
+        raise DeviceError(f"finger count {fingers!r} is not a whole number")
+    if fingers < 1:
+        raise DeviceError(f"finger count {fingers} is under 1")
+    if fingers > MAX_FINGERS:
+        raise DeviceError(f"finger count {fingers} is over the maximum of {MAX_FINGERS}")
+
+
+def _check_number(value, what):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise DeviceError(f"{what} {value!r} is not a number of micrometres")
+
+
+def _nanometres(value, what):
+    """A size in micrometres as whole nanometres; the record checks the rest."""
+    _check_number(value, what)
     try:
-        nanometres = round(float(value) * 1000)
-    except (TypeError, ValueError) as error:
-        raise DeviceError(f"{what} {value!r} is not a number") from error
-    if abs(float(value) * 1000 - nanometres) > 1e-6 or nanometres % SIZE_GRID:
-        raise DeviceError(f"{what} {value} um is off the {SIZE_GRID} nm grid")
+        nanometres = round(value * 1000)
+    except ValueError as error:
+        raise DeviceError(f"{what} {value} um is not a number") from error
+    except OverflowError as error:
+        raise DeviceError(f"{what} {value} um is out of range") from error
+    if abs(value * 1000 - nanometres) > 1e-6:
+        raise DeviceError(f"{what} {value} um is not a whole number of nanometres")
     return nanometres
 
 
+# ==================================================================
+# Device record
+# ==================================================================
+
 @dataclass(frozen=True)
 class Mos:
-    """One hv MOS: finger width and length in nanometres."""
+    """One hv MOS: finger width and length in nanometres, checked when made."""
     model: str
     finger_width: int
     length: int
     fingers: int
+
+    def __post_init__(self):
+        if not isinstance(self.model, str) or self.model not in MOS_MODELS:
+            raise DeviceError(f"unknown device model {self.model!r}; known: {', '.join(sorted(MOS_MODELS))}")
+        _check_size(self.finger_width, "finger width", MIN_FINGER_WIDTH, MAX_FINGER_WIDTH)
+        _check_size(self.length, "channel length", MOS_MODELS[self.model]["min_length"], MAX_LENGTH,
+                    f"the {self.model} minimum")
+        _check_fingers(self.fingers)
 
     @property
     def width_um(self):
@@ -58,26 +118,15 @@ class Mos:
 
 
 def mos(model, w, l, fingers, kit=KIT):
-    """Check one device's parameters: w is the width of one finger in um."""
+    """One device with w, the width of one finger, and l in um."""
     check_kit(kit)
-    if model not in MOS_MODELS:
-        raise DeviceError(f"unknown device {model!r}; known: {', '.join(sorted(MOS_MODELS))}")
-    if isinstance(fingers, bool) or not isinstance(fingers, int):
-        raise DeviceError(f"finger count {fingers!r} is not a whole number")
-    if fingers < 1:
-        raise DeviceError(f"finger count {fingers} is under 1")
-    length = _on_size_grid(l, "channel length")
-    minimum = MOS_MODELS[model]["min_length"]
-    if length < minimum:
-        raise DeviceError(f"channel length {l} um is under the {model} minimum of {minimum / 1000} um")
-    width = _on_size_grid(w, "finger width")
-    if width < MIN_FINGER_WIDTH:
-        raise DeviceError(f"finger width {w} um is under {MIN_FINGER_WIDTH / 1000} um")
-    return Mos(model, width, length, fingers)
+    return Mos(model, _nanometres(w, "finger width"), _nanometres(l, "channel length"), fingers)
 
 
 def split_width(total_um, fingers):
     """Finger width in um for a total width, as the schematic gives it."""
+    _check_number(total_um, "total width")
+    _check_fingers(fingers)
     return round(total_um / fingers, 6)
 
 

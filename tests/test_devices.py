@@ -1,59 +1,146 @@
 # ------------------------------------------------------------------
 # test_devices.py   parameter checks of the hv MOS wrappers
 # ------------------------------------------------------------------
+from dataclasses import replace
+
 import pytest
 
-from sg13hv.devices import DeviceError, describe, mos, probe, read_mag, split_width
+from sg13hv.devices import (MAX_FINGER_WIDTH, MAX_FINGERS, MAX_LENGTH, DeviceError, Mos, describe, mos,
+                            probe, read_mag, split_width)
 from sg13hv.kit import KitError
+
+INF = float("inf")
+NAN = float("nan")
 
 
 # Finger width
-def test_finger_width_just_under_minimum_is_refused():
-    with pytest.raises(DeviceError, match="under 0.3"):
-        mos("sg13_hv_nmos", 0.29, 0.45, 1)
+@pytest.mark.parametrize("build, arguments, message", [
+    (mos, ("sg13_hv_nmos", 0.29, 0.45, 1),     "under the minimum of 0.3 um"),
+    (Mos, ("sg13_hv_nmos", 290, 450, 1),       "under the minimum of 0.3 um"),
+    (mos, ("sg13_hv_nmos", -0.3, 0.45, 1),     "under the minimum"),
+    (Mos, ("sg13_hv_nmos", -300, 450, 1),      "under the minimum"),
+    (mos, ("sg13_hv_nmos", 0.305, 0.45, 1),    "off the 10 nm grid"),
+    (Mos, ("sg13_hv_nmos", 305, 450, 1),       "off the 10 nm grid"),
+    (mos, ("sg13_hv_nmos", 0.3004, 0.45, 1),   "not a whole number of nanometres"),
+    (mos, ("sg13_hv_nmos", 100.01, 0.45, 1),   "over the maximum of 100 um"),
+    (Mos, ("sg13_hv_nmos", 100010, 450, 1),    "over the maximum of 100 um"),
+    (mos, ("sg13_hv_nmos", 1000, 0.45, 1),     "over the maximum"),
+    (mos, ("sg13_hv_nmos", 300, 0.45, 1),      "over the maximum"),
+    (Mos, ("sg13_hv_nmos", 10 ** 400, 450, 1), "over the maximum"),
+])
+def test_finger_width_out_of_range_is_refused(build, arguments, message):
+    with pytest.raises(DeviceError, match=f"^finger width .*{message}"):
+        build(*arguments)
 
 
-def test_finger_width_at_minimum_is_accepted():
-    assert mos("sg13_hv_nmos", 0.30, 0.45, 1).finger_width == 300
-
-
-def test_finger_width_off_grid_is_refused():
-    with pytest.raises(DeviceError, match="10 nm grid"):
-        mos("sg13_hv_nmos", 0.305, 0.45, 1)
+@pytest.mark.parametrize("build, arguments, expected", [
+    (mos, ("sg13_hv_nmos", 0.30, 0.45, 1),   300),
+    (Mos, ("sg13_hv_nmos", 300, 450, 1),     300),
+    (mos, ("sg13_hv_nmos", 0.31, 0.45, 1),   310),
+    (Mos, ("sg13_hv_nmos", 310, 450, 1),     310),
+    (mos, ("sg13_hv_nmos", 100.0, 0.45, 1),  MAX_FINGER_WIDTH),
+    (mos, ("sg13_hv_nmos", 100, 0.45, 1),    MAX_FINGER_WIDTH),
+    (Mos, ("sg13_hv_nmos", 100000, 450, 1),  MAX_FINGER_WIDTH),
+])
+def test_finger_width_in_range_is_accepted(build, arguments, expected):
+    assert build(*arguments).finger_width == expected
 
 
 # Channel length
-@pytest.mark.parametrize("model, short, shortest", [
-    ("sg13_hv_nmos", 0.44, 0.45),
-    ("sg13_hv_pmos", 0.39, 0.40),
+@pytest.mark.parametrize("build, arguments, message", [
+    (mos, ("sg13_hv_nmos", 1.0, 0.44, 1),    "under the sg13_hv_nmos minimum of 0.45 um"),
+    (Mos, ("sg13_hv_nmos", 1000, 440, 1),    "under the sg13_hv_nmos minimum of 0.45 um"),
+    (mos, ("sg13_hv_pmos", 1.0, 0.39, 1),    "under the sg13_hv_pmos minimum of 0.4 um"),
+    (Mos, ("sg13_hv_pmos", 1000, 390, 1),    "under the sg13_hv_pmos minimum of 0.4 um"),
+    (mos, ("sg13_hv_nmos", 1.0, 0.455, 1),   "off the 10 nm grid"),
+    (Mos, ("sg13_hv_nmos", 1000, 455, 1),    "off the 10 nm grid"),
+    (mos, ("sg13_hv_pmos", 1.0, 0.4001, 1),  "not a whole number of nanometres"),
+    (mos, ("sg13_hv_nmos", 1.0, 100.01, 1),  "over the maximum of 100 um"),
+    (Mos, ("sg13_hv_nmos", 1000, 100010, 1), "over the maximum of 100 um"),
+    (mos, ("sg13_hv_nmos", 1.0, 450, 1),     "over the maximum"),
+    (mos, ("sg13_hv_pmos", 1.0, 400, 1),     "over the maximum"),
 ])
-def test_channel_length_limits(model, short, shortest):
-    with pytest.raises(DeviceError, match="minimum"):
-        mos(model, 1.0, short, 1)
-    assert mos(model, 1.0, shortest, 1).length == round(shortest * 1000)
+def test_channel_length_out_of_range_is_refused(build, arguments, message):
+    with pytest.raises(DeviceError, match=f"^channel length .*{message}"):
+        build(*arguments)
 
 
-def test_channel_length_off_grid_is_refused():
-    with pytest.raises(DeviceError, match="10 nm grid"):
-        mos("sg13_hv_nmos", 1.0, 0.455, 1)
+@pytest.mark.parametrize("build, arguments, expected", [
+    (mos, ("sg13_hv_nmos", 1.0, 0.45, 1),    450),
+    (Mos, ("sg13_hv_nmos", 1000, 450, 1),    450),
+    (mos, ("sg13_hv_pmos", 1.0, 0.40, 1),    400),
+    (Mos, ("sg13_hv_pmos", 1000, 400, 1),    400),
+    (mos, ("sg13_hv_pmos", 1.0, 100.0, 1),   MAX_LENGTH),
+    (Mos, ("sg13_hv_pmos", 1000, 100000, 1), MAX_LENGTH),
+])
+def test_channel_length_in_range_is_accepted(build, arguments, expected):
+    assert build(*arguments).length == expected
 
 
 # Finger count
-@pytest.mark.parametrize("fingers", [0, -1, 1.5, True, "2"])
-def test_bad_finger_count_is_refused(fingers):
-    with pytest.raises(DeviceError):
-        mos("sg13_hv_nmos", 1.0, 0.45, fingers)
+@pytest.mark.parametrize("fingers, message", [
+    (0,     "under 1"),
+    (-1,    "under 1"),
+    (101,   "over the maximum of 100"),
+    (1.5,   "not a whole number"),
+    (2.0,   "not a whole number"),
+    (True,  "not a whole number"),
+    ("2",   "not a whole number"),
+    (None,  "not a whole number"),
+    (INF,   "not a whole number"),
+    (NAN,   "not a whole number"),
+])
+@pytest.mark.parametrize("build, width, length", [(mos, 1.0, 0.45), (Mos, 1000, 450)])
+def test_bad_finger_count_is_refused(build, width, length, fingers, message):
+    with pytest.raises(DeviceError, match=f"^finger count .*{message}"):
+        build("sg13_hv_nmos", width, length, fingers)
 
 
-def test_one_finger_is_accepted():
-    assert mos("sg13_hv_pmos", 1.0, 0.4, 1).fingers == 1
+@pytest.mark.parametrize("fingers", [1, MAX_FINGERS])
+@pytest.mark.parametrize("build, width, length", [(mos, 1.0, 0.40), (Mos, 1000, 400)])
+def test_finger_count_in_range_is_accepted(build, width, length, fingers):
+    assert build("sg13_hv_pmos", width, length, fingers).fingers == fingers
+
+
+# Values that are not sizes
+GARBLED = [INF, -INF, NAN, "wide", "1.0", None, True, False]
+
+
+@pytest.mark.parametrize("value", GARBLED)
+def test_garbled_width_is_refused(value):
+    with pytest.raises(DeviceError, match="^finger width"):
+        mos("sg13_hv_nmos", value, 0.45, 1)
+    with pytest.raises(DeviceError, match="^finger width"):
+        Mos("sg13_hv_nmos", value, 450, 1)
+
+
+@pytest.mark.parametrize("value", GARBLED)
+def test_garbled_length_is_refused(value):
+    with pytest.raises(DeviceError, match="^channel length"):
+        mos("sg13_hv_nmos", 1.0, value, 1)
+    with pytest.raises(DeviceError, match="^channel length"):
+        Mos("sg13_hv_nmos", 1000, value, 1)
+
+
+@pytest.mark.parametrize("value", [1e308, -1e308])
+def test_size_too_large_to_convert_is_refused(value):
+    with pytest.raises(DeviceError, match="^finger width .*out of range"):
+        mos("sg13_hv_nmos", value, 0.45, 1)
+
+
+@pytest.mark.parametrize("width, length", [(300.0, 450), (1000, 450.0)])
+def test_float_nanometres_are_refused(width, length):
+    with pytest.raises(DeviceError, match="not a whole number of nanometres"):
+        Mos("sg13_hv_nmos", width, length, 1)
 
 
 # Device and kit
-@pytest.mark.parametrize("model", ["sg13_lv_nmos", "sg13_hv_nfoo", ""])
+@pytest.mark.parametrize("model", ["sg13_lv_nmos", "sg13_hv_nfoo", "", None, ["sg13_hv_nmos"]])
 def test_unknown_device_is_refused(model):
-    with pytest.raises(DeviceError, match="unknown device"):
+    with pytest.raises(DeviceError, match="unknown device model"):
         mos(model, 1.0, 0.45, 1)
+    with pytest.raises(DeviceError, match="unknown device model"):
+        Mos(model, 1000, 450, 1)
 
 
 def test_other_kit_is_refused():
@@ -61,15 +148,38 @@ def test_other_kit_is_refused():
         mos("sg13_hv_nmos", 1.0, 0.45, 1, kit="nokit")
 
 
-@pytest.mark.parametrize("value", [None, "wide", float("nan")])
-def test_garbled_width_is_refused(value):
-    with pytest.raises(DeviceError):
-        mos("sg13_hv_nmos", value, 0.45, 1)
+def test_changed_copy_is_checked():
+    device = Mos("sg13_hv_nmos", 300, 450, 2)
+    assert replace(device, finger_width=310).finger_width == 310
+    with pytest.raises(DeviceError, match="^finger width"):
+        replace(device, finger_width=290)
 
 
+def test_mos_gives_the_same_record_as_nanometres():
+    assert mos("sg13_hv_pmos", 2.8, 0.4, 2) == Mos("sg13_hv_pmos", 2800, 400, 2)
+
+
+# Total width split over fingers
 def test_split_width_gives_the_finger_width():
     assert split_width(1.4, 2) == 0.7
     assert mos("sg13_hv_nmos", split_width(1.4, 2), 0.45, 2).finger_width == 700
+
+
+@pytest.mark.parametrize("fingers", [0, -2, 1.5, True, "2", None])
+def test_split_width_refuses_a_bad_finger_count(fingers):
+    with pytest.raises(DeviceError, match="^finger count"):
+        split_width(1.4, fingers)
+
+
+@pytest.mark.parametrize("total", ["1.4", None, True])
+def test_split_width_refuses_a_garbled_total(total):
+    with pytest.raises(DeviceError, match="^total width"):
+        split_width(total, 2)
+
+
+def test_split_width_off_the_nanometre_is_refused():
+    with pytest.raises(DeviceError, match="not a whole number of nanometres"):
+        mos("sg13_hv_nmos", split_width(1.4, 3), 0.45, 3)
 
 
 # Shapes read back from the generator
