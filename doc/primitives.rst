@@ -145,6 +145,55 @@ The test cells guard_ptap and guard_nwell hold one hv NMOS and one hv PMOS
 (W = 4 um, L = 1 um, 4 fingers) inside their rings, with ports d, g, s and
 the ring's net.
 
+3.1 Ring check
+--------------
+
+The rings of a cell are declared in CELL.rings.json beside its GDS, each
+with a name, its kind and the instance names of the devices that it
+guards, as in the example below.
+
+.. code-block:: json
+
+   {"cell": "guard_ptap",
+    "rings": [{"name": "ring", "kind": "ptap", "guards": ["x1"]}]}
+
+``python3 -m sg13hv.ringcheck build/gds/CELL.gds`` reads the GDS with
+klayout.db and prints one line per declared ring. It exits with 1 when a
+ring fails, or when a GDS or its declaration is missing or cannot be read.
+The p-tap diffusion is Activ under pSD outside NWell, and the n-tap
+diffusion is Activ in NWell and not under pSD. Devices are found by the
+instance name that Magic writes as GDS property 61. Every declared ring
+must meet the requirements in the following table.
+
+.. list-table:: Guard-ring rule
+   :header-rows: 1
+   :widths: 8 92
+
+   * - No.
+     - Requirement
+   * - R.1
+     - Every guarded device is an instance in the top cell.
+   * - R.2
+     - The merged tap diffusion of the ring's kind holds exactly one
+       polygon with exactly one hole that contains the Activ and GatPoly of
+       every guarded device. A ring that is cut has no hole.
+   * - R.3
+     - That polygon is a rectangular frame.
+   * - R.4
+     - The Metal1 on the frame is one closed loop around the hole.
+   * - R.5
+     - Along each of the four sides, no stretch longer than 1.0 um is
+       without a contact on both the frame and its Metal1. The ends of a
+       side count, and each corner square belongs to both of its sides.
+
+Magic's contact arrays on the three test cells leave 0.18 um between cuts
+and at most 0.36 um beside a corner cut (doc/tools.rst, 7.2). The 1.0 um
+limit lets two missing cuts in a row pass (0.86 um) and fails three
+(1.20 um). The intact switch, guard_ptap and guard_nwell pass. The tests in
+tests/test_ringcheck.py fail copies of them with a 2 um gap cut through one
+side, a side without contacts or a gap 10 nm past the limit, and the switch
+with a device moved out of its ring.
+
 4. Sign-off state
 =================
 

@@ -410,3 +410,43 @@ drawn and run through ``signoff run signoff/primitives.toml``.
      - new
      - ``select cell x1`` and ``box values`` after generating an
        sg13_hv_pmos
+
+
+7. klayout.db on Magic's GDS
+============================
+
+The facts below were read from the GDS of the three test cells, as written
+by ``python3 -m frontend.layout``, with the klayout.db Python module 0.30.12
+while the guard-ring check was written.
+
+.. list-table:: Facts from Magic's GDS
+   :header-rows: 1
+   :widths: 4 46 10 40
+
+   * - No.
+     - Fact
+     - Status
+     - Command
+   * - 7.1
+     - Magic writes the instance name of each generated device (x1, x2)
+       as GDS property 61 on its cell reference. KLayout reads it back as a
+       string and keeps it when it writes the layout again.
+     - new
+     - ``inst.property(61)`` for every ``inst`` of
+       ``layout.top_cell().each_inst()`` in build/gds/switch.gds
+   * - 7.2
+     - The contacts of a ring are 0.16 um cuts, 0.18 um apart along each
+       side. Each corner square holds one cut of its own, and the space
+       beside it is larger, 0.28 to 0.36 um on the three cells. The first
+       cut lies 0.10 um inside the outer edge of the diffusion.
+     - new
+     - Cont (6/0) boxes of the top cell, sorted along each side of the
+       ring
+   * - 7.3
+     - ``Layout.read`` raises RuntimeError with ``Stream has unknown
+       format`` on a text or empty file and ``Unexpected end-of-file`` on a
+       GDS cut in half. It also reads formats other than GDS, so the ring
+       check tests the GDS header record itself.
+     - new
+     - ``db.Layout().read(path)`` on each of those files, and on an
+       OASIS file renamed to guard_ptap.gds, which it read without error
