@@ -1,18 +1,27 @@
 # ------------------------------------------------------------------
 # Makefile   netlists, layouts, sign-off and tests
 # ------------------------------------------------------------------
-PYTHON  ?= python3
-CELLS   ?= switch guard_ptap guard_nwell
-CONFIGS ?= $(wildcard signoff/*.toml)
-SIGNOFF  = $(filter-out %.limits.toml,$(CONFIGS))
+HOST_PYTHON ?= python3
+VENV         = build/venv
+PYTHON       = $(VENV)/bin/python
+CELLS       ?= switch guard_ptap guard_nwell
+CONFIGS     ?= $(wildcard signoff/*.toml)
+SIGNOFF      = $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all setup tools sizes netlist layout signoff test clean
 
 all: signoff
 
 # Set-up
-setup: tools
+# The packages go into a venv inside the clone. Installed into the
+# machine's Python, they would be the last clone's code for every clone.
+setup: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml | tools
+	rm -rf $(VENV)
+	$(HOST_PYTHON) -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
 
 tools:
 	@for tool in magic netgen klayout xschem ngspice signoff; do \
