@@ -4,6 +4,9 @@
 HOST_PYTHON ?= python3
 VENV         = build/venv
 PYTHON       = $(VENV)/bin/python
+KIT          = $(PDK_ROOT)/ihp-sg13g2
+KIT_FILES    = libs.tech/magic/ihp-sg13g2.magicrc libs.tech/xschem/xschemrc
+KIT_FOLDERS  = libs.tech/ngspice/models
 CELLS       ?= switch guard_ptap guard_nwell
 CONFIGS     ?= $(wildcard signoff/*.toml)
 SIGNOFF      = $(filter-out %.limits.toml,$(CONFIGS))
@@ -24,10 +27,19 @@ $(VENV)/installed: pyproject.toml | tools
 	touch $@
 
 tools:
+	@test -n "$$HOME" || { echo "HOME is not set; Magic crashes without a home folder" >&2; exit 1; }
+	@test -d "$$HOME" || { echo "HOME ($$HOME) is not a folder" >&2; exit 1; }
 	@for tool in magic netgen klayout xschem ngspice signoff; do \
 	    command -v $$tool >/dev/null || { echo "missing tool on PATH: $$tool" >&2; exit 1; }; \
 	done
-	@test -n "$$PDK_ROOT" && test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "ihp-sg13g2 not found under PDK_ROOT" >&2; exit 1; }
+	@test -n "$$PDK_ROOT" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	@test -d "$(KIT)" || { echo "ihp-sg13g2 not found under PDK_ROOT ($$PDK_ROOT)" >&2; exit 1; }
+	@for file in $(KIT_FILES); do \
+	    test -f "$(KIT)/$$file" || { echo "kit file missing: $(KIT)/$$file" >&2; exit 1; }; \
+	done
+	@for folder in $(KIT_FOLDERS); do \
+	    test -d "$(KIT)/$$folder" || { echo "kit folder missing: $(KIT)/$$folder" >&2; exit 1; }; \
+	done
 
 # Views
 sizes: setup

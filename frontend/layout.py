@@ -5,6 +5,8 @@ import argparse
 import sys
 
 from sg13hv import tcl
+from sg13hv.kit import KitError
+from sg13hv.magic import MagicError
 
 from .testcells import CELLS
 
@@ -18,10 +20,14 @@ def main(argv=None):
     unknown = [name for name in names if name not in CELLS]
     if unknown:
         parser.error(f"unknown cell {', '.join(unknown)}; known: {', '.join(CELLS)}")
-    for name in names:
-        cell = CELLS[name](root=f"{arguments.build}/probe")
-        path = tcl.build(cell, arguments.build)
-        print(f"{name}: {path}")
+    try:
+        for name in names:
+            cell = CELLS[name](root=f"{arguments.build}/probe")
+            path = tcl.build(cell, arguments.build)
+            print(f"{name}: {path}")
+    except (KitError, MagicError) as error:
+        print(f"layout: error: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

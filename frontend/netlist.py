@@ -10,8 +10,7 @@ import sys
 from pathlib import Path
 
 from frontend import sizing
-
-RCFILE = "ihp-sg13g2/libs.tech/xschem/xschemrc"
+from sg13hv.kit import KitError, xschem_rcfile
 
 
 class NetlistError(Exception):
@@ -30,8 +29,10 @@ def netlist(cell, root):
         raise NetlistError(f"no schematic {schematic}")
     if shutil.which("xschem") is None:
         raise NetlistError("xschem not found on PATH")
-    if not os.environ.get("PDK_ROOT"):
-        raise NetlistError("PDK_ROOT is not set")
+    try:
+        rcfile = xschem_rcfile()
+    except KitError as error:
+        raise NetlistError(str(error)) from error
 
     # Size array and xschem home
     sizes = root / "build" / "sizes.tcl"
@@ -47,7 +48,7 @@ def netlist(cell, root):
     setup = ("set undo_type memory; set top_is_subckt 1; source build/sizes.tcl; "
              "set XSCHEM_LIBRARY_PATH [file normalize xschem]:$XSCHEM_LIBRARY_PATH")
     command = ["xschem", "-n", "-s", "-q", "-x",
-               "--rcfile", str(Path(os.environ["PDK_ROOT"]) / RCFILE),
+               "--rcfile", str(rcfile),
                "--tcl", setup,
                "-o", "build/netlist", "--netlist_filename", output.name,
                str(schematic.relative_to(root))]

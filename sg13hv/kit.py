@@ -40,9 +40,29 @@ def pdk_root():
     return path
 
 
-def magic_rcfile(kit=KIT):
-    check_kit(kit)
-    path = pdk_root() / "libs.tech" / "magic" / f"{kit}.magicrc"
-    if not path.is_file():
-        raise KitError(f"Magic start-up file missing: {path}")
+def home():
+    """The user's home folder, which Magic needs."""
+    # Magic dies with signal 11 at start-up when HOME is unset.
+    value = os.environ.get("HOME")
+    if not value:
+        raise KitError("HOME is not set; Magic needs a home folder")
+    path = Path(value)
+    if not path.is_dir():
+        raise KitError(f"HOME ({value}) is not a folder")
     return path
+
+
+def kit_file(relative, what, kit=KIT):
+    check_kit(kit)
+    path = pdk_root() / relative
+    if not path.is_file():
+        raise KitError(f"{what} missing from the kit: {path}")
+    return path
+
+
+def magic_rcfile(kit=KIT):
+    return kit_file(f"libs.tech/magic/{kit}.magicrc", "Magic start-up file", kit)
+
+
+def xschem_rcfile(kit=KIT):
+    return kit_file("libs.tech/xschem/xschemrc", "xschem start-up file", kit)

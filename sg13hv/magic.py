@@ -6,7 +6,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from .kit import KIT, magic_rcfile
+from .kit import KIT, home, magic_rcfile
 
 DONE = "SG13HV DONE"
 FAILED = "SG13HV ERROR:"
@@ -44,6 +44,7 @@ def run(body, folder, outputs=(), kit=KIT, executable="magic"):
     if binary is None:
         raise MagicError(f"{executable} is not on PATH")
     rcfile = magic_rcfile(kit)
+    home()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "body.tcl").write_text(body)

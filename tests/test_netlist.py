@@ -45,3 +45,17 @@ def test_missing_xschem_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(netlist.NetlistError, match="xschem not found"):
         netlist.netlist("switch", ROOT)
+
+
+# Kit and environment
+def test_empty_kit_fails(tmp_path, monkeypatch):
+    (tmp_path / "ihp-sg13g2").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(netlist.NetlistError, match="xschem start-up file missing .*xschemrc"):
+        netlist.netlist("switch", ROOT)
+
+
+def test_unset_kit_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(netlist.NetlistError, match="PDK_ROOT is not set"):
+        netlist.netlist("switch", ROOT)
