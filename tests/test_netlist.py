@@ -2,6 +2,7 @@
 # test_netlist.py   xschem netlister on the switch
 # ------------------------------------------------------------------
 import re
+import shutil
 import sys
 from pathlib import Path
 
@@ -45,6 +46,26 @@ def test_missing_xschem_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(netlist.NetlistError, match="xschem not found"):
         netlist.netlist("switch", ROOT)
+
+
+# Project roots of their own
+def _project(root, schematic):
+    """A project root in ROOT holding SCHEMATIC as the switch."""
+    (root / "xschem").mkdir()
+    shutil.copy(schematic, root / "xschem" / "switch.sch")
+    shutil.copy(ROOT / "xschem" / "switch.sym", root / "xschem" / "switch.sym")
+    return root
+
+
+def test_switch_netlists_in_another_root(tmp_path):
+    root = _project(tmp_path, ROOT / "xschem" / "switch.sch")
+    assert netlist.netlist("switch", root) == tmp_path / "build" / "netlist" / "switch.spice"
+
+
+def test_unknown_size_key_fails(tmp_path):
+    root = _project(tmp_path, ROOT / "tests" / "cases" / "switch_nokey.sch")
+    with pytest.raises(netlist.NetlistError, match=r"unsubstituted value: XM1 .*w=\?"):
+        netlist.netlist("switch", root)
 
 
 # Kit and environment
