@@ -10,8 +10,9 @@ KIT_FOLDERS  = libs.tech/ngspice/models
 CELLS       ?= switch guard_ptap guard_nwell
 CONFIGS     ?= $(wildcard signoff/*.toml)
 SIGNOFF      = $(filter-out %.limits.toml,$(CONFIGS))
+STUDY        = build/study
 
-.PHONY: all setup tools sizes netlist layout signoff test clean
+.PHONY: all setup tools sizes netlist layout signoff test study-switch clean
 
 all: signoff
 
@@ -60,6 +61,19 @@ signoff: netlist layout
 # Tests
 test: setup
 	$(PYTHON) -m pytest -q
+
+# Studies: plain ngspice on the kit's typical models
+study-switch: tools
+	rm -rf $(STUDY)
+	mkdir -p $(STUDY)
+	cp "$(KIT)/libs.tech/ngspice/.spiceinit" $(STUDY)/.spiceinit
+	echo "set num_threads=1" >> $(STUDY)/.spiceinit
+	cp studies/switch_hand.sp $(STUDY)/
+	cd $(STUDY) && PDK=ihp-sg13g2 ngspice -b switch_hand.sp > switch_hand.out 2>&1 \
+	    || { cat switch_hand.out >&2; exit 1; }
+	@for name in vgsn vtn gdsn_us kn_ua_v2 vsgp vtp gdsp_us kp_ua_v2 ron_ohm; do \
+	    grep "^$$name = " $(STUDY)/switch_hand.out || { echo "study-switch: no $$name in $(STUDY)/switch_hand.out" >&2; exit 1; }; \
+	done
 
 clean:
 	rm -rf build

@@ -120,15 +120,49 @@ resistance.
 
 The same bench on the schematic netlist (``signoff sim`` with
 ``--schematic``) gives 2246, 3164 and 1482 ohm, so the wiring adds about
-15 ohm. A first-order estimate at 2.05 V and the
-typical corner, ``R = 1 / (k'n (W/L)n (Vgs - Vtn) + k'p (W/L)p (Vsg - |Vtp|))``,
-gives 2.0 kOhm with k'n = 163 uA/V^2, k'p = 50 uA/V^2 and the model's
-thresholds at that bias with body effect (0.96 V and 1.06 V). The k' and
-threshold values were read from .op runs of single devices at the typical
-corner (gds at 1 mV drain-source), made while the switch was sized. Those
-decks are not in the repository. It lies 10 % under the
-simulated 2.25 kOhm, because the PMOS mobility falls more at its larger
-overdrive than the estimate assumes.
+15 ohm.
+
+A first-order estimate of the on-resistance,
+``R = 1 / (k'n (W/L)n (Vgs - Vtn) + k'p (W/L)p (Vsg - |Vtp|))``, is made at
+the bench's worst point in the typical corner. The input is at 2.05 V and
+the other side 1 mV lower. The NMOS has its gate at 3.3 V and its bulk at
+0 V, and its source is the lower side, so its Vgs is 1.251 V. The PMOS has
+its gate at 0 V and its bulk at 3.3 V. Each device is biased alone at its
+test-cell size. The values below are from an .op of
+studies/switch_hand.sp, run by ``make study-switch`` in plain ngspice on
+section mos_tt of cornerMOShv.lib at 27 C. Each k' is
+gds / ((W/L) (Vgs - Vth)), with the drawn W/L and the model's own vth from
+the .op, which includes the body effect.
+
+.. list-table:: Device values at the estimate's bias
+   :header-rows: 1
+
+   * - Device
+     - Vgs or Vsg (V)
+     - Vtn or abs(Vtp) (V)
+     - W/L
+     - gds (uS)
+     - k' (uA/V^2)
+   * - NMOS
+     - 1.251
+     - 0.960
+     - 3.11
+     - 149.4
+     - 165.0
+   * - PMOS
+     - 2.050
+     - 1.062
+     - 7.00
+     - 295.4
+     - 42.7
+
+The estimate gives 2248 ohm, 0.1 % above the 2246 ohm of the bench on the
+schematic. Because each k' is taken from gds at the estimate's own bias, the
+estimate returns the .op's 1 / (gds_n + gds_p) by construction. The
+agreement therefore shows that the bench's worst point is this bias and
+that the dummies add almost nothing there. It is not a test of the
+square-law model. The PMOS carries two thirds of the conductance at this
+point.
 
 3. Guard rings
 ==============
