@@ -16,17 +16,38 @@ generators read.
 
 ## Commands
 
-Two commands do all set-up on a fresh machine and run the work:
+The commands below are run from the clone's root. The first two do all
+set-up on a fresh machine and run the work.
 
 | Command | Does |
 |---|---|
 | `make signoff` | Installs the Python packages, netlists the schematics, draws every layout in Magic and runs `signoff run` on every configuration in signoff/ |
 | `make test` | Installs the Python packages and runs the tests |
+| `make study-switch` | Runs the switch's hand-estimate deck in plain ngspice (doc/primitives.rst, section 2) |
+| `make clean` | Removes build/, the venv included |
 
-CI runs `bash .ci/run`, which installs the system and Python packages it
-uses, runs both commands and prints signoff/pending at the end. On a clean
-clone with an empty HOME it took 28 s and 33 s in two runs on the
-development machine (8 cores), against a limit of 60 minutes.
+The Python packages are installed into a virtual environment of the clone,
+build/venv, made with `python3 -m venv`. Every Python step of the Makefile
+runs build/venv/bin/python, so two clones on one machine never load each
+other's code, and nothing is installed into the machine's Python. The venv
+is made again when pyproject.toml changes. To run a step by hand, call the
+venv's Python from the clone's root, for example
+`build/venv/bin/python -m frontend.layout switch`.
+
+`make signoff` exits with 0 when every configuration ends in SIGNOFF PASS
+or SIGNOFF OPEN. On SIGNOFF FAIL `signoff run` exits with 1, and make then
+exits with 2, its status for a failed recipe.
+
+Before anything is installed, make checks that HOME is set and is a folder
+(Magic dies with signal 11 without it), that the tools are on PATH, and
+that the kit files used by the build are present under
+PDK_ROOT/ihp-sg13g2: libs.tech/magic/ihp-sg13g2.magicrc,
+libs.tech/xschem/xschemrc and the folder libs.tech/ngspice/models. A
+missing one stops the build with a message that names it.
+
+CI runs `bash .ci/run`, which installs the system packages it uses (make,
+and python3-venv where `python3 -m venv` fails without it), runs `make
+test` and `make signoff`, and prints signoff/pending at the end.
 
 ## Sign-off
 
@@ -41,6 +62,17 @@ built. The limits and corners are locked copies in signoff/*.limits.toml.
 | signoff/primitives.toml | switch, guard_ptap, guard_nwell | SIGNOFF OPEN: four primitive rows wait for their cells |
 | signoff/integrator.toml | ota, integrator, integrator_conv | not written yet (pending integrator:*) |
 | signoff/quantizer.toml | comparator, quantizer | not written yet (pending quantizer:*) |
+
+The locked files are checked with `signoff lock`. When it reports a
+locked file as missing or changed, copy the locked files again from the
+clone's root and run the check once more:
+
+    rsync -rl --exclude pending ../shared/lock/ .
+    signoff lock
+
+The copy leaves out the pending list, so signoff/pending keeps the
+project's own rows. Rows added to the locked list,
+../shared/lock/signoff/pending, are taken over by hand.
 
 ## Figures
 
@@ -59,14 +91,80 @@ resistance.
 | guard_ptap | 53.6 |
 | guard_nwell | 65.6 |
 
+## Models and corners
+
+The project uses the kit's models listed below.
+
+| Model | Device | Subcircuit pins | Loaded through |
+|---|---|---|---|
+| sg13_hv_nmos | 3.3 V NMOS | d g s b | cornerMOShv.lib |
+| sg13_hv_pmos | 3.3 V PMOS | d g s b | cornerMOShv.lib |
+| cap_cmim | MIM capacitor | PLUS MINUS | cornerCAP.lib |
+| rppd | p+ poly resistor | 1 2 bn | cornerRES.lib |
+
+In a netlist the MOS w is the width of all fingers together, with the
+finger count in ng. In sg13hv the width is given per finger.
+
+The three corners of signoff/primitives.limits.toml load the sections of
+the kit's ngspice libraries given below, all at a supply of 3.3 V.
+
+| Corner | Process, temperature | cornerMOShv.lib | cornerRES.lib | cornerCAP.lib |
+|---|---|---|---|---|
+| typical | tt, 27 C | mos_tt | res_typ | cap_typ |
+| slow_hot | ss, 85 C | mos_ss | res_wcs | cap_wcs |
+| fast_cold | ff, -40 C | mos_ff | res_bcs | cap_bcs |
+
+The run decks that signoff writes (run.sp in each run folder under
+build/signoff/) also load sections of cornerMOSlv.lib, cornerHBT.lib and
+cornerDIO.lib, which the project does not use.
+
+signoff supplies these models to its own runs. A deck run in plain ngspice
+needs a copy of PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit beside
+it with `set num_threads=1` added, PDK=ihp-sg13g2 in the environment, and
+`.lib` lines for the sections, as `make study-switch` does for
+studies/switch_hand.sp.
+
+## Drawing a cell in Python
+
+A cell is drawn by calling a primitive with its devices and handing the
+result to `sg13hv.tcl.build`, which runs Magic and writes
+build/gds/NAME.gds. MOS widths (per finger) and lengths are in
+micrometres, and rectangles are in nanometres. The example below draws a switch of twice
+the test cell's width and a p-tap ring around a 4 um by 3 um box. It is run
+by tests/test_readme.py.
+
+```python
+from sg13hv import tcl
+from sg13hv.devices import mos
+from sg13hv.geometry import Rect
+from sg13hv.guard import guard_ring
+from sg13hv.switch import switch
+
+# Switch, four fingers a side
+nmos = mos("sg13_hv_nmos", 0.7, 0.45, 4)
+pmos = mos("sg13_hv_pmos", 1.4, 0.40, 4)
+dummy_nmos = mos("sg13_hv_nmos", 0.7, 0.45, 2)
+dummy_pmos = mos("sg13_hv_pmos", 1.4, 0.40, 2)
+wide = switch(nmos, pmos, dummy_nmos, dummy_pmos, name="switch_wide")
+print(tcl.build(wide, "build"))
+
+# Guard ring around a box
+ring = guard_ring("ptap", Rect(0, 0, 4000, 3000), name="ring_ptap")
+print(tcl.build(ring, "build"))
+```
+
+Each dummy must have the model, finger width and length of its main
+device and half its fingers, or `switch` refuses it.
+
 ## Tools and packages
 
 The machine tools used are Magic, Netgen, KLayout, xschem and ngspice, all
 called through `signoff` or the build, and OpenVAF for the Verilog-A models
 that come later. The process kit is ihp-sg13g2 under PDK_ROOT. The Python
 packages are this repository's own (sg13hv, the layout library, and
-frontend, the blocks) and pytest for the tests. Notes on the tools'
-behaviour are in doc/tools.rst.
+frontend, the blocks), klayout from PyPI for its Python module klayout.db,
+and pytest for the tests. Notes on the tools' behaviour are in
+doc/tools.rst.
 
 ## Layout of the repository
 
@@ -77,5 +175,6 @@ behaviour are in doc/tools.rst.
 | xschem/ | Symbols and schematics |
 | benches/ | ngspice benches that signoff runs |
 | signoff/ | Sign-off configurations, locked limits and the pending list |
-| tests/ | pytest cases |
+| studies/ | ngspice decks behind hand figures, run outside signoff |
+| tests/ | pytest cases, with their input files in tests/cases/ |
 | doc/ | Datasheet, design review and tool notes |
