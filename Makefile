@@ -1,24 +1,46 @@
 # ------------------------------------------------------------------
 # Makefile   netlists, layouts, sign-off and tests
 # ------------------------------------------------------------------
-PYTHON  ?= python3
-CELLS   ?= switch guard_ptap guard_nwell
-CONFIGS ?= $(wildcard signoff/*.toml)
-SIGNOFF  = $(filter-out %.limits.toml,$(CONFIGS))
+HOST_PYTHON ?= python3
+VENV         = build/venv
+PYTHON       = $(VENV)/bin/python
+KIT          = $(PDK_ROOT)/ihp-sg13g2
+KIT_FILES    = libs.tech/magic/ihp-sg13g2.magicrc libs.tech/xschem/xschemrc
+KIT_FOLDERS  = libs.tech/ngspice/models
+CELLS       ?= switch guard_ptap guard_nwell
+CONFIGS     ?= $(wildcard signoff/*.toml)
+SIGNOFF      = $(filter-out %.limits.toml,$(CONFIGS))
+STUDY        = build/study
 
-.PHONY: all setup tools sizes netlist layout signoff test clean
+.PHONY: all setup tools sizes netlist layout signoff test study-switch clean
 
 all: signoff
 
 # Set-up
-setup: tools
+# The packages go into a venv inside the clone. Installed into the
+# machine's Python, they would be the last clone's code for every clone.
+setup: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml | tools
+	rm -rf $(VENV)
+	$(HOST_PYTHON) -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
 
 tools:
+	@test -n "$$HOME" || { echo "HOME is not set; Magic crashes without a home folder" >&2; exit 1; }
+	@test -d "$$HOME" || { echo "HOME ($$HOME) is not a folder" >&2; exit 1; }
 	@for tool in magic netgen klayout xschem ngspice signoff; do \
 	    command -v $$tool >/dev/null || { echo "missing tool on PATH: $$tool" >&2; exit 1; }; \
 	done
-	@test -n "$$PDK_ROOT" && test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "ihp-sg13g2 not found under PDK_ROOT" >&2; exit 1; }
+	@test -n "$$PDK_ROOT" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	@test -d "$(KIT)" || { echo "ihp-sg13g2 not found under PDK_ROOT ($$PDK_ROOT)" >&2; exit 1; }
+	@for file in $(KIT_FILES); do \
+	    test -f "$(KIT)/$$file" || { echo "kit file missing: $(KIT)/$$file" >&2; exit 1; }; \
+	done
+	@for folder in $(KIT_FOLDERS); do \
+	    test -d "$(KIT)/$$folder" || { echo "kit folder missing: $(KIT)/$$folder" >&2; exit 1; }; \
+	done
 
 # Views
 sizes: setup
@@ -39,6 +61,19 @@ signoff: netlist layout
 # Tests
 test: setup
 	$(PYTHON) -m pytest -q
+
+# Studies: plain ngspice on the kit's typical models
+study-switch: tools
+	rm -rf $(STUDY)
+	mkdir -p $(STUDY)
+	cp "$(KIT)/libs.tech/ngspice/.spiceinit" $(STUDY)/.spiceinit
+	echo "set num_threads=1" >> $(STUDY)/.spiceinit
+	cp studies/switch_hand.sp $(STUDY)/
+	cd $(STUDY) && PDK=ihp-sg13g2 ngspice -b switch_hand.sp > switch_hand.out 2>&1 \
+	    || { cat switch_hand.out >&2; exit 1; }
+	@for name in vgsn vtn gdsn_us kn_ua_v2 vsgp vtp gdsp_us kp_ua_v2 ron_ohm; do \
+	    grep "^$$name = " $(STUDY)/switch_hand.out || { echo "study-switch: no $$name in $(STUDY)/switch_hand.out" >&2; exit 1; }; \
+	done
 
 clean:
 	rm -rf build

@@ -2,6 +2,7 @@
 # test_netlist.py   xschem netlister on the switch
 # ------------------------------------------------------------------
 import re
+import shutil
 import sys
 from pathlib import Path
 
@@ -44,4 +45,38 @@ def test_missing_schematic_fails():
 def test_missing_xschem_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(netlist.NetlistError, match="xschem not found"):
+        netlist.netlist("switch", ROOT)
+
+
+# Project roots of their own
+def _project(root, schematic):
+    """A project root in ROOT holding SCHEMATIC as the switch."""
+    (root / "xschem").mkdir()
+    shutil.copy(schematic, root / "xschem" / "switch.sch")
+    shutil.copy(ROOT / "xschem" / "switch.sym", root / "xschem" / "switch.sym")
+    return root
+
+
+def test_switch_netlists_in_another_root(tmp_path):
+    root = _project(tmp_path, ROOT / "xschem" / "switch.sch")
+    assert netlist.netlist("switch", root) == tmp_path / "build" / "netlist" / "switch.spice"
+
+
+def test_unknown_size_key_fails(tmp_path):
+    root = _project(tmp_path, ROOT / "tests" / "cases" / "switch_nokey.sch")
+    with pytest.raises(netlist.NetlistError, match=r"unsubstituted value: XM1 .*w=\?"):
+        netlist.netlist("switch", root)
+
+
+# Kit and environment
+def test_empty_kit_fails(tmp_path, monkeypatch):
+    (tmp_path / "ihp-sg13g2").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(netlist.NetlistError, match="xschem start-up file missing .*xschemrc"):
+        netlist.netlist("switch", ROOT)
+
+
+def test_unset_kit_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(netlist.NetlistError, match="PDK_ROOT is not set"):
         netlist.netlist("switch", ROOT)
