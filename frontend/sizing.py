@@ -15,12 +15,14 @@ from pathlib import Path
 
 # Transmission-gate switch, sampling-switch size
 # The dummies are half the main devices on the output side, so each
-# takes half the channel charge that the main device releases.
+# takes half the channel charge that the main device releases. The
+# widths trade the hold step's spread over the signal range, which grows
+# faster than the width, against the on-resistance at slow-hot.
 SWITCH = {
-    "switch_nmos_w":          1.4,
+    "switch_nmos_w":          1.04,
     "switch_nmos_l":          0.45,
     "switch_nmos_fingers":    2,
-    "switch_pmos_w":          2.8,
+    "switch_pmos_w":          2.08,
     "switch_pmos_l":          0.40,
     "switch_pmos_fingers":    2,
 }

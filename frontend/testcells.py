@@ -40,6 +40,7 @@ def _guarded(name, kind, transistor, root):
     inner = bounding([placed.core, gate] + list(found.values()))
     ring = guard_ring(kind, inner.grown(DEVICE_CLEARANCE))
     cell.add(ring, prefix="ring_")
+    cell.declare_ring("ring", kind, [placed])
     outside = ring.bbox()
 
     # Tracks out to the left, gate up over the ring

@@ -22,6 +22,14 @@ class Pin:
     rect: Rect
 
 
+@dataclass(frozen=True)
+class RingDeclaration:
+    """A guard ring and the devices inside it, by index into Cell.devices."""
+    name: str
+    kind: str
+    guards: tuple
+
+
 class Cell:
     """Layout of one cell: paint, generated devices and labelled ports.
 
@@ -39,6 +47,7 @@ class Cell:
         self.devices = []
         self.ports = {}
         self.pins = {}
+        self.rings = []
 
     # Drawing
     def paint(self, layer, rect):
@@ -82,10 +91,35 @@ class Cell:
         self.ports[name] = Pin(layer, rect)
         return rect
 
+    def declare_ring(self, name, kind, guarded):
+        """Record that ring NAME of KIND encloses the placed devices GUARDED.
+
+        The ring check reads the declaration beside the GDS and finds the
+        devices by their instance names.
+        """
+        indices = []
+        for placed in guarded:
+            matches = [index for index, device in enumerate(self.devices) if device is placed]
+            if not matches:
+                raise ValueError(f"ring {name} guards a device that is not placed in {self.name}")
+            indices.append(matches[0])
+        if not indices:
+            raise ValueError(f"ring {name} of {self.name} guards no device")
+        if any(ring.name == name for ring in self.rings):
+            raise ValueError(f"ring {name} is declared twice in {self.name}")
+        self.rings.append(RingDeclaration(name, kind, tuple(indices)))
+
+    def instance_name(self, index):
+        return f"x{index + 1}"
+
     def add(self, other, dx=0, dy=0, prefix=""):
         """Copy OTHER into this cell, moved by (dx, dy)."""
         if other.kit != self.kit:
             raise ValueError(f"{other.name} is drawn for {other.kit}, {self.name} for {self.kit}")
+        offset = len(self.devices)
+        self.rings.extend(RingDeclaration(prefix + ring.name, ring.kind,
+                                          tuple(index + offset for index in ring.guards))
+                          for ring in other.rings)
         self.shapes.extend((layer, rect.moved(dx, dy)) for layer, rect in other.shapes)
         self.devices.extend(Placed(d.device, d.layout, d.x + dx, d.y + dy) for d in other.devices)
         for name, pin in list(other.ports.items()) + list(other.pins.items()):

@@ -18,18 +18,22 @@ def gate_strap(cell, placed):
     return strap
 
 
-def gate_via(cell, strap):
-    """Via1 in the middle of a gate strap; returns its metal2 pad."""
-    return cell.via("via1", strap.center_x, strap.center_y)
+def gate_via(cell, strap, x=None):
+    """Via1 on a gate strap, in its middle unless X is given; returns its metal2 pad."""
+    x = strap.center_x if x is None else x
+    if not (strap.x0 <= x - VIA_PAD // 2 and x + VIA_PAD // 2 <= strap.x1):
+        raise ValueError(f"gate via at x = {x} nm does not fit on its strap")
+    return cell.via("via1", x, strap.center_y)
 
 
-def tracks(cell, rows, order, top, x0, x1):
+def tracks(cell, rows, order, top, x0, x1, above=()):
     """Metal2 tracks below a row of devices, one per net.
 
     ROWS pairs each placed device with the net of every source and drain
     strip, left to right. ORDER lists the nets from the track nearest the
     devices, whose top edge is at TOP. Each strip runs down on metal1 to
-    its own track and lands there with a via.
+    its own track and lands there with a via. Strips of the nets in ABOVE
+    leave upwards and are left to upper_track.
     """
     found = {}
     for index, net in enumerate(order):
@@ -40,6 +44,8 @@ def tracks(cell, rows, order, top, x0, x1):
         if len(nets) != len(strips):
             raise ValueError(f"{placed.device.model} has {len(strips)} strips, {len(nets)} nets given")
         for strip, net in zip(strips, nets):
+            if net in above:
+                continue
             if net not in found:
                 raise ValueError(f"no track for net {net}")
             track = found[net]
@@ -48,6 +54,30 @@ def tracks(cell, rows, order, top, x0, x1):
             cell.paint("metal1", Rect(strip.x0, track.y0, strip.x1, strip.y0 + METAL1_WIDTH))
             cell.via("via1", strip.center_x, track.center_y)
     return found
+
+
+def upper_track(cell, rows, net, bottom, x0, x1):
+    """A metal2 track of NET above a row of devices, bottom edge at BOTTOM.
+
+    Each strip of NET gets a via1 at its top end and a metal2 riser that
+    crosses the gate strap up to the track, so the net never runs beside
+    the nets that tracks() takes below the row.
+    """
+    track = cell.paint("metal2", Rect(x0, bottom, x1, bottom + TRACK_HEIGHT))
+    for placed, nets in rows:
+        strips = placed.strips
+        if len(nets) != len(strips):
+            raise ValueError(f"{placed.device.model} has {len(strips)} strips, {len(nets)} nets given")
+        for strip, strip_net in zip(strips, nets):
+            if strip_net != net:
+                continue
+            if not (x0 <= strip.x0 and strip.x1 <= x1):
+                raise ValueError(f"strip of net {net} lies outside the track")
+            if strip.height < VIA_PAD:
+                raise ValueError(f"strip of net {net} is too short for a via")
+            pad = cell.via("via1", strip.center_x, strip.y1 - VIA_PAD // 2)
+            vertical(cell, "metal2", strip.center_x, pad.y0, track.y1)
+    return track
 
 
 def vertical(cell, layer, x, y0, y1, width=WIRE_WIDTH):

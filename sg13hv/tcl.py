@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------
 # tcl.py   Magic Tcl for a cell, and its build
 # ------------------------------------------------------------------
+import json
 import shutil
 from pathlib import Path
 
@@ -26,10 +27,22 @@ def write(cell):
 
     lines.append("")
     lines.append("# Devices")
-    for index, placed in enumerate(cell.devices, 1):
+    for index, placed in enumerate(cell.devices):
         lines.append(f"box {_um(placed.x)} {_um(placed.y)} {_um(placed.x)} {_um(placed.y)}")
-        lines.append(f"magic::gencell sg13g2::{placed.device.model} x{index} "
+        lines.append(f"magic::gencell sg13g2::{placed.device.model} {cell.instance_name(index)} "
                      f"{placed.device.gencell_arguments()}")
+
+    # The generator labels its terminals (D, S, G0 ...) inside each device
+    # cell. A flat extraction would merge them into the top-level net names,
+    # so they are erased before anything is written.
+    lines.append("")
+    lines.append("# Device labels")
+    lines.append(f"foreach child [cellname list children {cell.name}] {{")
+    lines.append("    load $child")
+    lines.append("    select top cell")
+    lines.append("    erase labels")
+    lines.append("}")
+    lines.append(f"load {cell.name}")
 
     lines.append("")
     lines.append("# Paint")
@@ -54,6 +67,16 @@ def write(cell):
     return "\n".join(lines) + "\n"
 
 
+def ring_declaration(cell):
+    """The guard rings of CELL with the instance names of their devices."""
+    return {
+        "cell": cell.name,
+        "rings": [{"name": ring.name, "kind": ring.kind,
+                   "guards": [cell.instance_name(index) for index in ring.guards]}
+                  for ring in cell.rings],
+    }
+
+
 def build(cell, build_root="build"):
     """Draw CELL in Magic; copy its GDS and .mag files into build/."""
     build_root = Path(build_root)
@@ -72,6 +95,10 @@ def build(cell, build_root="build"):
         shutil.rmtree(mag_folder)
     mag_folder.mkdir(parents=True)
     shutil.copy(folder / f"{cell.name}.gds", gds_folder / f"{cell.name}.gds")
+    declaration = gds_folder / f"{cell.name}.rings.json"
+    declaration.unlink(missing_ok=True)
+    if cell.rings:
+        declaration.write_text(json.dumps(ring_declaration(cell), indent=2) + "\n")
     for mag in folder.glob("*.mag"):
         shutil.copy(mag, mag_folder / mag.name)
     shutil.rmtree(folder)
