@@ -8,11 +8,12 @@ KIT          = $(PDK_ROOT)/ihp-sg13g2
 KIT_FILES    = libs.tech/magic/ihp-sg13g2.magicrc libs.tech/xschem/xschemrc
 KIT_FOLDERS  = libs.tech/ngspice/models
 CELLS       ?= switch guard_ptap guard_nwell
+RING_CELLS  ?= switch guard_ptap guard_nwell
 CONFIGS     ?= $(wildcard signoff/*.toml)
 SIGNOFF      = $(filter-out %.limits.toml,$(CONFIGS))
 STUDY        = build/study
 
-.PHONY: all setup tools sizes netlist layout signoff test study-switch clean
+.PHONY: all setup tools sizes netlist layout rings signoff test study-switch study-dummies clean
 
 all: signoff
 
@@ -52,8 +53,12 @@ netlist: sizes
 layout: setup
 	$(PYTHON) -m frontend.layout $(CELLS)
 
+# Guard-ring rule on every cell that declares a ring
+rings: layout
+	$(PYTHON) -m sg13hv.ringcheck $(RING_CELLS:%=build/gds/%.gds)
+
 # Sign-off: every configuration, each run whole
-signoff: netlist layout
+signoff: netlist layout rings
 	@status=0; for config in $(SIGNOFF); do \
 	    signoff run $$config || status=1; \
 	done; exit $$status
@@ -74,6 +79,10 @@ study-switch: tools
 	@for name in vgsn vtn gdsn_us kn_ua_v2 vsgp vtp gdsp_us kp_ua_v2 ron_ohm; do \
 	    grep "^$$name = " $(STUDY)/switch_hand.out || { echo "study-switch: no $$name in $(STUDY)/switch_hand.out" >&2; exit 1; }; \
 	done
+
+# Hold step with and without the dummies; needs a finished make signoff
+study-dummies: setup
+	$(PYTHON) studies/switch_dummies.py
 
 clean:
 	rm -rf build

@@ -9,9 +9,11 @@ Layout primitives of sg13hv
 The primitives are Python functions of their sizes that return a flat
 cell. Devices come from the kit's Magic generators (sg13_hv_nmos,
 sg13_hv_pmos) with gate contacts on top only. The library joins the gate
-contacts on Metal1 and brings each source and drain strip down on Metal1
-to a Metal2 track of its own net. Every port is a label on metal in the
-top cell.
+contacts on Metal1 and brings each source and drain strip to a Metal2
+track of its own net, down on Metal1 or, for a net that must stay apart,
+up through a via and a Metal2 riser. The terminal labels that the
+generator leaves inside each device cell are erased before the GDS is
+written. Every port is a label on metal in the top cell.
 
 1. Device wrappers
 ==================
@@ -63,28 +65,50 @@ the opposite clock, so each takes up about half the channel charge that
 its main device releases at turn-off. The NMOS pair is ringed by a p-tap
 ring and the PMOS pair by an n-tap ring in its n-well.
 
+The a strips leave each main device upwards. A via at the top of each
+strip and a Metal2 riser across the gate strap reach the a track above the
+devices. The b strips run down on Metal1 to the b track below them. A
+Metal2 shield tied to each ring lies between the b track and the devices,
+because Magic couples parallel Metal2 edges up to 8 um apart and the two
+tracks would otherwise face each other across the rows. The a line leaves
+the cell on the left and the b line on the right, and neither passes the
+other's port. The gates are taken up on Metal3 through stacked vias over a
+b strip, where no a riser passes, and the clock lines run on Metal3 above
+the rings.
+
 The ports are listed below in the order of the subcircuit.
 
 .. list-table:: Switch ports
    :header-rows: 1
 
    * - Port
+     - Layer
      - Function
    * - a
+     - Metal2, left
      - input (sampled side)
    * - b
+     - Metal2, right
      - output, with the dummies
    * - clk
+     - Metal3
      - NMOS gate and PMOS dummy gate
    * - clkb
+     - Metal3
      - PMOS gate and NMOS dummy gate
    * - VDD
+     - Metal1
      - n-well ring
    * - VSS
+     - Metal1
      - p-tap ring
 
 The test cell has the size of the integrator's sampling switch, which is
-given below from frontend/sizing.py.
+given below from frontend/sizing.py. The widths are a compromise between
+the spread of the hold step, which grows faster than the width, and the
+on-resistance at the slow-hot corner. At 1.4 um and 2.8 um the spread
+reached 0.40 mV at the fast-cold corner on the schematic, against 0.22 mV
+at the widths below.
 
 .. list-table:: Switch test cell sizes
    :header-rows: 1
@@ -94,48 +118,130 @@ given below from frontend/sizing.py.
      - L (um)
      - Fingers
    * - NMOS
-     - 1.4
+     - 1.04
      - 0.45
      - 2
    * - PMOS
-     - 2.8
+     - 2.08
      - 0.40
      - 2
    * - NMOS dummy
-     - 0.7
+     - 0.52
      - 0.45
      - 1
    * - PMOS dummy
-     - 1.4
+     - 1.04
      - 0.40
      - 1
 
-The on-resistance bench (benches/switch.sp) sweeps the input from 1.25 V
-to 2.05 V with 1 mV across the switch and prints the largest resistance.
-The worst point lies at 2.05 V at every corner, where the NMOS is close to
-its threshold with body effect. The figures below are from
-``signoff run signoff/primitives.toml`` on the extracted switch with wire
-resistance.
+2.1 Switch bench
+----------------
 
-.. list-table:: Switch on-resistance
+benches/switch.sp holds two copies of the switch. The first is closed and
+has 1 mV across it, and its input is swept from 1.25 V to 2.05 V in 10 mV
+steps for the largest on-resistance (ron_ohm). The second has 0.5 pF on b
+and is run once for each of nine input levels from 1.25 V to 2.05 V. It is
+closed from the start and opens at 40 ns, with clk falling and clkb rising
+in 1 ns. The hold step is v(b) - v(a) 15 ns later, and injection_mv is the
+spread of the nine steps (largest less smallest). At 60 ns a steps up by
+1 V on the open switch, and feedthrough_pct is the largest change of b over
+the next 35 ns, as a share of the step. The bench runs with reltol 1e-5.
+On the extracted switch at the typical corner, reltol 1e-6 with a four
+times smaller time step moved injection_mv by 0.6 % (0.1366 to 0.1374 mV)
+and feedthrough_pct by under 0.01 %.
+
+The project holds the switch to the rows in the following table.
+
+.. list-table:: Switch rows
+   :header-rows: 1
+   :widths: 22 14 64
+
+   * - Row
+     - Limit
+     - Reason
+   * - switch_resistance
+     - 5000 ohm max
+     - locked row of the primitives
+   * - switch_feedthrough
+     - 0.1 % max
+     - Vdac steps every cycle, so coupling from a reaches the sampling
+       capacitors
+   * - switch_injection
+     - 0.25 mV max
+     - a hold step that follows the signal is gain error and distortion
+
+The figures below are from ``signoff run signoff/primitives.toml`` on the
+extracted switch with wire resistance.
+
+.. list-table:: Switch figures after extraction
    :header-rows: 1
 
    * - Corner
      - ron_ohm
-     - Limit
+     - feedthrough_pct
+     - injection_mv
    * - typical (tt, 27 C)
-     - 2261
-     - 5000 max
+     - 3045
+     - 0.052
+     - 0.137
    * - slow-hot (ss, 85 C)
-     - 3181
-     - 5000 max
+     - 4287
+     - 0.052
+     - 0.093
    * - fast-cold (ff, -40 C)
-     - 1497
+     - 2017
+     - 0.052
+     - 0.211
+   * - limit
      - 5000 max
+     - 0.1 max
+     - 0.25 max
 
-The same bench on the schematic netlist (``signoff sim`` with
-``--schematic``) gives 2246, 3164 and 1482 ohm, so the wiring adds about
-15 ohm.
+The worst on-resistance lies at 2.05 V at every corner, where the NMOS is
+close to its threshold with body effect. The on-resistance leaves 14 % of
+margin at slow-hot and the hold step 16 % at fast-cold. The coupling from a
+to b in the extraction is 0.26 fF, most of it between the a and b strips
+inside the devices. Before the tracks were separated they ran side by side
+across the cell, with 2.8 fF between them and 0.55 % of feedthrough.
+
+The effect of the dummies was measured by ``make study-dummies``
+(studies/switch_dummies.py), which runs the bench through ``signoff sim``
+on the schematic and on the extracted netlist, then again in plain ngspice
+on copies of both netlists with the two dummies removed. The hold-step
+spreads in mV are given in the following table.
+
+.. list-table:: Hold-step spread with and without dummies (mV)
+   :header-rows: 1
+
+   * - Corner
+     - Schematic, with
+     - Schematic, without
+     - Extracted, with
+     - Extracted, without
+   * - typical
+     - 0.146
+     - 4.50
+     - 0.137
+     - 3.60
+   * - slow-hot
+     - 0.101
+     - 4.21
+     - 0.093
+     - 3.39
+   * - fast-cold
+     - 0.219
+     - 4.78
+     - 0.211
+     - 3.80
+
+The dummies cut the spread by 18 to 36 times. The extracted switch without
+dummies reads lower than the schematic because the shield and wiring add
+about 4 fF to b. On the schematic the feedthrough is under 0.0001 % with
+the dummies and under 0.00005 % without them, so the open devices add
+little beside the wiring.
+
+2.2 Hand estimate of the on-resistance
+--------------------------------------
 
 A first-order estimate of the on-resistance,
 ``R = 1 / (k'n (W/L)n (Vgs - Vtn) + k'p (W/L)p (Vsg - |Vtp|))``, is made at
@@ -160,24 +266,24 @@ the .op, which includes the body effect.
      - k' (uA/V^2)
    * - NMOS
      - 1.251
-     - 0.960
-     - 3.11
-     - 149.4
-     - 165.0
+     - 0.961
+     - 2.31
+     - 109.0
+     - 162.5
    * - PMOS
      - 2.050
-     - 1.062
-     - 7.00
-     - 295.4
-     - 42.7
+     - 1.061
+     - 5.20
+     - 221.0
+     - 43.0
 
-The estimate gives 2248 ohm, 0.1 % above the 2246 ohm of the bench on the
-schematic. Because each k' is taken from gds at the estimate's own bias, the
-estimate returns the .op's 1 / (gds_n + gds_p) by construction. The
-agreement therefore shows that the bench's worst point is this bias and
-that the dummies add almost nothing there. It is not a test of the
-square-law model. The PMOS carries two thirds of the conductance at this
-point.
+The estimate gives 3030 ohm, 0.1 % above the 3027 ohm of the bench on the
+schematic at the typical corner (``make study-dummies``). Because each k'
+is taken from gds at the estimate's own bias, the estimate returns the
+.op's 1 / (gds_n + gds_p) by construction. The agreement therefore shows
+that the bench's worst point is this bias and that the dummies add almost
+nothing there. It is not a test of the square-law model. The PMOS carries
+two thirds of the conductance at this point.
 
 3. Guard rings
 ==============
@@ -256,7 +362,7 @@ The cells below pass the kit's DRC deck, LVS and extraction in
      - Area (um^2)
      - Devices
    * - switch
-     - 98.9
+     - 102.5
      - 4
    * - guard_ptap
      - 53.6

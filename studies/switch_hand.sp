@@ -8,8 +8,8 @@ switch hand estimate at the worst bias
 
 * Bias, and the switch sizes of frontend/sizing.py
 .param vdd=3.3 vin=2.05 vdrop=1m
-.param nw=1.4u nl=0.45u nf=2
-.param pw=2.8u pl=0.40u pf=2
+.param nw=1.04u nl=0.45u nf=2
+.param pw=2.08u pl=0.40u pf=2
 .csparam nratio={nw/nl}
 .csparam pratio={pw/pl}
 

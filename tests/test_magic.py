@@ -8,6 +8,7 @@ import pytest
 
 from sg13hv import magic, tcl
 from sg13hv.cell import Cell
+from sg13hv.devices import mos
 from sg13hv.geometry import Rect
 from sg13hv.kit import KitError
 
@@ -87,3 +88,15 @@ def test_port_off_metal_is_refused():
     cell.paint("metal1", Rect(0, 0, 1000, 300))
     with pytest.raises(ValueError, match="not on drawn metal2"):
         cell.port("a", "metal2", Rect(0, 0, 300, 300))
+
+
+def test_device_labels_are_erased(tmp_path):
+    import klayout.db as db
+
+    cell = _cell("labelled")
+    cell.place(mos("sg13_hv_nmos", 1.0, 0.45, 2), 0, 2000, str(tmp_path / "probe"))
+    layout = db.Layout()
+    layout.read(str(tcl.build(cell, tmp_path)))
+    texts = {(child.name, shape.text_string) for child in layout.each_cell()
+             for index in layout.layer_indexes() for shape in child.shapes(index).each() if shape.is_text()}
+    assert texts == {("labelled", "a")}

@@ -4,6 +4,8 @@
 import pytest
 
 from frontend import testcells
+from sg13hv import switch as switch_module
+from sg13hv import tcl
 from sg13hv.devices import mos
 from sg13hv.geometry import Rect
 from sg13hv.cell import Cell
@@ -93,3 +95,53 @@ def test_tap_narrower_than_a_ring_side_is_refused():
         tap(cell, "ptap", Rect(0, 0, 2000, 350))
     metal = tap(cell, "ptap", Rect(0, 0, 2000, 360))
     assert metal.height == 300
+
+
+def test_switch_rows_at_different_heights_are_refused(tmp_path, monkeypatch):
+    row = switch_module._row
+
+    def shifted(name, *arguments):
+        cell, gates, found = row(name, *arguments)
+        if name == "switch_p":
+            found = {net: rect.moved(0, 100) for net, rect in found.items()}
+        return cell, gates, found
+
+    monkeypatch.setattr(switch_module, "_row", shifted)
+    with pytest.raises(ValueError, match="different heights"):
+        switch(NMOS, PMOS, HALF_NMOS, HALF_PMOS, root=str(tmp_path))
+
+
+def test_switch_a_above_and_b_below_the_devices(tmp_path):
+    cell = switch(NMOS, PMOS, HALF_NMOS, HALF_PMOS, root=str(tmp_path))
+    cores = [placed.core for placed in cell.devices]
+    assert cell.ports["a"].rect.y0 > max(core.y1 for core in cores)
+    assert cell.ports["b"].rect.y1 < min(core.y0 for core in cores)
+    assert cell.ports["a"].rect.x0 < cell.ports["b"].rect.x0
+
+
+# Ring declarations
+def test_switch_declares_both_rings_by_instance(tmp_path):
+    cell = switch(NMOS, PMOS, HALF_NMOS, HALF_PMOS, root=str(tmp_path))
+    declared = tcl.ring_declaration(cell)
+    assert declared["cell"] == "switch"
+    rings = {ring["name"]: ring for ring in declared["rings"]}
+    assert rings["n_ring"]["kind"] == "ptap" and rings["p_ring"]["kind"] == "nwell"
+    models = {name: cell.devices[int(name[1:]) - 1].device.model
+              for ring in rings.values() for name in ring["guards"]}
+    assert {models[name] for name in rings["n_ring"]["guards"]} == {"sg13_hv_nmos"}
+    assert {models[name] for name in rings["p_ring"]["guards"]} == {"sg13_hv_pmos"}
+    assert sorted(models) == ["x1", "x2", "x3", "x4"]
+
+
+def test_ring_of_a_device_not_placed_is_refused(tmp_path):
+    cell = Cell("rings")
+    placed = cell.place(NMOS, 0, 0, str(tmp_path))
+    other = Cell("other")
+    stranger = other.place(HALF_NMOS, 0, 0, str(tmp_path))
+    with pytest.raises(ValueError, match="not placed"):
+        cell.declare_ring("ring", "ptap", [stranger])
+    with pytest.raises(ValueError, match="guards no device"):
+        cell.declare_ring("ring", "ptap", [])
+    cell.declare_ring("ring", "ptap", [placed])
+    with pytest.raises(ValueError, match="declared twice"):
+        cell.declare_ring("ring", "ptap", [placed])
