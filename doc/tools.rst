@@ -411,6 +411,63 @@ drawn and run through ``signoff run signoff/primitives.toml``.
      - ``select cell x1`` and ``box values`` after generating an
        sg13_hv_pmos
 
+   * - 6.6
+     - A shorted dummy (source and drain on one net) gets wrong junction
+       areas in the capacitance-only extraction. The switch's one-finger
+       NMOS dummy, drawn with 0.1768 um^2 on each side, read
+       ``as=3.0048p ps=26.16u`` on one terminal, and the PMOS dummy read
+       ``as=0 ps=0``. The extraction with wire resistance gives both
+       dummies ``as=0 ps=0`` and the drawn ad. The kit's sg13_hv_nmos and
+       sg13_hv_pmos subcircuits recompute as and ad from w and ng whenever
+       as is 0 (0.52 um by 0.34 um here), which equals the drawn area of a
+       one-finger device from the generator. Every cell with shorted
+       dummies is therefore extracted with ``parasitics = "rc"``.
+     - new
+     - ``grep ^X`` on build/signoff/primitives/cells/switch/flat.spice
+       (capacitance only) and build/signoff/primitives/netlists/switch.spice
+       (wire resistance), and the ``.if (as <= 1e-50)`` branch of
+       sg13g2_moshv_mod.lib
+   * - 6.7
+     - A via1 and via2 stacked on a gate strap leave a Metal2 pad of
+       0.3 um by 0.3 um, which fails M2.d (0.144 um^2). The switch widens
+       that pad to 0.5 um. The stacked vias themselves pass the deck.
+     - new
+     - ``signoff run signoff/primitives.toml``, drc
+   * - 6.8
+     - Magic's extraction couples parallel edges on one metal up to its
+       sidehalo of 8 um. With the switch's a and b Metal2 tracks on
+       opposite sides of the device rows, about 2.5 um apart, a to b was
+       still 0.53 fF. A Metal2 line tied to each ring between them, with
+       each track stopped at its last strip, brought it to 0.26 fF.
+     - new
+     - ``sidehalo 8`` in ihp-sg13g2-extract.tech, and the C lines between
+       a and b in build/signoff/primitives/cells/switch/flat.spice before
+       and after the shield
+   * - 6.9
+     - ``erase labels`` in each child of the top cell, after
+       ``load CHILD`` and ``select top cell``, removes the generator's
+       terminal labels (D0, S1, G0, G1) from the device cells. The GDS then
+       holds only the top cell's port texts.
+     - new
+     - ``foreach child [cellname list children TOP] {...}`` after gencell,
+       then the texts of every cell of the GDS read with klayout.db
+   * - 6.10
+     - In a .control section, ``meas`` keeps six significant digits, so a
+       hold step of 0.1 mV measured as v(b) near 2 V loses everything
+       under 1 uV. The switch bench measures v(b) - v(a) instead, as a
+       vector made by ``let``, because ``meas ... find v(b2,a2)`` fails
+       with ``no such vector as v(b2,a2)``.
+     - new
+     - ``meas tran held find v(b2) at=55n`` against the same measure of
+       ``let across = v(b2) - v(a2)``
+   * - 6.11
+     - A vector made by ``let`` before the first analysis lives in the
+       constants plot and stays reachable from every later plot. One made
+       after an analysis lives in that analysis's plot, and a loop of
+       transients can no longer find it (``vector index is not
+       available``).
+     - new
+     - a ``while`` loop over ``tran`` with its index made after a ``dc``
 
 7. klayout.db on Magic's GDS
 ============================
