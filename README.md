@@ -23,7 +23,9 @@ set-up on a fresh machine and run the work.
 |---|---|
 | `make signoff` | Installs the Python packages, netlists the schematics, draws every layout in Magic and runs `signoff run` on every configuration in signoff/ |
 | `make test` | Installs the Python packages and runs the tests |
-| `make study-switch` | Runs the switch's hand-estimate deck in plain ngspice (doc/primitives.rst, section 2) |
+| `make rings` | Draws the layouts and runs the project's guard-ring rule on every cell with a ring (also part of `make signoff`) |
+| `make study-switch` | Runs the switch's hand-estimate deck in plain ngspice (doc/primitives.rst, section 2.2) |
+| `make study-dummies` | After `make signoff`, runs the switch bench with and without the dummies (doc/primitives.rst, section 2.1) |
 | `make clean` | Removes build/, the venv included |
 
 The Python packages are installed into a virtual environment of the clone,
@@ -86,11 +88,13 @@ resistance.
 
 | Figure | Typical | Slow-hot | Fast-cold | Limit |
 |---|---|---|---|---|
-| switch.ron_ohm | 2261 | 3181 | 1497 | 5000 max |
+| switch.ron_ohm | 3045 | 4287 | 2017 | 5000 max |
+| switch.feedthrough_pct | 0.052 | 0.052 | 0.052 | 0.1 max (own row) |
+| switch.injection_mv | 0.137 | 0.093 | 0.211 | 0.25 max (own row) |
 
 | Cell | Area (um^2) |
 |---|---|
-| switch | 98.9 |
+| switch | 102.5 |
 | guard_ptap | 53.6 |
 | guard_nwell | 65.6 |
 
@@ -132,9 +136,9 @@ studies/switch_hand.sp.
 A cell is drawn by calling a primitive with its devices and handing the
 result to `sg13hv.tcl.build`, which runs Magic and writes
 build/gds/NAME.gds. MOS widths (per finger) and lengths are in
-micrometres, and rectangles are in nanometres. The example below draws a switch of twice
-the test cell's width and a p-tap ring around a 4 um by 3 um box. It is run
-by tests/test_readme.py.
+micrometres, and rectangles are in nanometres. The example below draws a
+switch with four fingers a side, wider than the test cell, and a p-tap ring
+around a 4 um by 3 um box. It is run by tests/test_readme.py.
 
 ```python
 from sg13hv import tcl
