@@ -280,10 +280,10 @@ The printed rms values of the two sources are given in the following table.
      - 1.00373, 1.00798
      - 0.846582, 0.848764
 
-The facts drawn from these runs and from a run with the kit's models are
-listed in the following table. The kit deck is an ``op`` of one
-``sg13_hv_nmos`` with w 2u, l 0.5u and ng 2 at 3.3 V on gate and drain, with
-``.lib cornerMOShv.lib mos_tt``.
+The facts drawn from these runs, from a run with the kit's models and from
+the runs named in the last rows are listed in the following table. The kit
+deck is an ``op`` of one ``sg13_hv_nmos`` with w 2u, l 0.5u and ng 2 at
+3.3 V on gate and drain, with ``.lib cornerMOShv.lib mos_tt``.
 
 .. list-table:: ngspice facts
    :header-rows: 1
@@ -325,6 +325,34 @@ listed in the following table. The kit deck is an ``op`` of one
        file cornerMOShv.lib`` and ngspice exits with 1.
      - confirmed
      - ``ngspice -b nmos.sp; echo $?``
+   * - 4.6
+     - A B source's ``ddt()`` reads zero in every ``tran`` after the first
+       one of a session, unless ``reset`` comes between. The current of a
+       capacitor, read through a 0 V source in series with it, is right in
+       every run.
+     - new
+     - ``I = -1e-12 * ddt(v(in))`` into 1 kohm with a 1 V ramp on in, and
+       three ``tran`` in one ``while`` loop. The peak of v(out) read 1 V,
+       0 and 0, and 1 V in all three with ``reset`` before each ``tran``.
+   * - 4.7
+     - A failed measure in a .control section prints an ``Error:`` line,
+       and so does each ``let`` that uses it, which leaves its vector
+       unchanged. The script runs on and ngspice exits with 0.
+     - new
+     - benches/switch.sp with ``at=150n`` for after_step, past the end of
+       the run, on tests/cases/switch_standin.sp. It printed
+       ``feedthrough_pct = 8.000000e+02``, from the initial values of
+       moves.
+   * - 4.8
+     - ngspice 45 has no ``vecmean``. The call prints ``Error: no such
+       function as vecmean,`` and the mean of a vector is ``mean()``.
+     - new
+     - benches/switch.sp with ``vecmean(ron)`` for ``vecmax(ron)``
+   * - 4.9
+     - A vector of one element is a scalar and cannot be indexed. It
+       prints ``Error: indexing a scalar (levels)``.
+     - new
+     - benches/switch.sp with ``let count = 1``
 
 
 5. signoff
