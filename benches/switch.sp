@@ -38,6 +38,8 @@ while index < count
   alter Vlevel dc = levels[index]
   tran 20p 100n
   let across = v(b2) - v(a2)
+  let hold_step = 1e9
+  let after_step = 1e9
   meas tran hold_step  find across at=55n
   meas tran after_step find across at=95n
   let steps[index] = hold_step
@@ -48,14 +50,19 @@ end
 dc Vron 1.25 2.05 10m
 let ron = 1m / abs(i(vdrop))
 
-* Print nothing unless all 81 sweep points converged.
+* Print nothing unless all 81 sweep points converged and every measure
+* replaced its 1e9 placeholder.
 if length(ron) = 81
-  let ron_ohm = vecmax(ron)
-  let injection_mv = 1000 * (vecmax(steps) - vecmin(steps))
-  let feedthrough_pct = 100 * vecmax(moves) / 1
-  print ron_ohm
-  print injection_mv
-  print feedthrough_pct
+  if vecmax(abs(steps)) < 1
+    if vecmax(moves) < 1
+      let ron_ohm = vecmax(ron)
+      let injection_mv = 1000 * (vecmax(steps) - vecmin(steps))
+      let feedthrough_pct = 100 * vecmax(moves) / 1
+      print ron_ohm
+      print injection_mv
+      print feedthrough_pct
+    end
+  end
 end
 .endc
 

@@ -150,6 +150,16 @@ On the extracted switch at the typical corner, reltol 1e-6 with a four
 times smaller time step moved injection_mv by 0.6 % (0.1366 to 0.1374 mV)
 and feedthrough_pct by under 0.01 %.
 
+The bench prints nothing unless all 81 sweep points converged and every
+measure of the nine runs replaced its placeholder. tests/test_benches.py
+runs it in plain ngspice on an ideal stand-in (tests/cases/switch_standin.sp)
+whose on-resistance peaks inside the sweep, whose coupling from a peaks at
+one level and whose injected charge grows with the square of the distance
+from 1.65 V. The three figures must match the hand values computed from the
+stand-in's parameters (on-resistance within 0.5 %, feedthrough within 2 %,
+hold-step spread within 5 %), so a moved sweep or a mean taken for the
+worst fails.
+
 The project holds the switch to the rows in the following table.
 
 .. list-table:: Switch rows

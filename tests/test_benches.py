@@ -284,15 +284,19 @@ def test_garbled_standin_fails(garble, tmp_path):
         run_bench(two_levels(SWITCH_DECK.read_text()), standin, tmp_path, SWITCH_FIGURES)
 
 
-@pytest.mark.parametrize("broken, message", [
-    (measure_past_the_run, "out of interval"),
-    (vecmean_for_worst, "no such function as vecmean"),
-], ids=["measure_past_the_run", "vecmean"])
-def test_error_line_fails_though_figures_print(broken, message, tmp_path):
-    deck = broken(two_levels(SWITCH_DECK.read_text()))
-    with pytest.raises(BenchError, match=f"ngspice error .*{message}"):
+def test_error_line_fails_though_figures_print(tmp_path):
+    deck = vecmean_for_worst(two_levels(SWITCH_DECK.read_text()))
+    with pytest.raises(BenchError, match="ngspice error .*no such function as vecmean"):
         run_bench(deck, SWITCH_STANDIN, tmp_path, SWITCH_FIGURES)
     assert "feedthrough_pct = " in (tmp_path / "bench.log").read_text()
+
+
+def test_failed_measure_prints_no_figure(tmp_path):
+    deck = measure_past_the_run(two_levels(SWITCH_DECK.read_text()))
+    with pytest.raises(BenchError, match="ngspice error .*out of interval"):
+        run_bench(deck, SWITCH_STANDIN, tmp_path, SWITCH_FIGURES)
+    log = (tmp_path / "bench.log").read_text()
+    assert not any(f"{name} = " in log for name in SWITCH_FIGURES)
 
 
 def test_nonzero_exit_fails(tmp_path):
