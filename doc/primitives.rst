@@ -192,15 +192,15 @@ extracted switch with wire resistance.
      - injection_mv
    * - typical (tt, 27 C)
      - 3045
-     - 0.052
+     - 0.0525
      - 0.137
    * - slow-hot (ss, 85 C)
      - 4287
-     - 0.052
+     - 0.0525
      - 0.093
    * - fast-cold (ff, -40 C)
      - 2017
-     - 0.052
+     - 0.0525
      - 0.211
    * - limit
      - 5000 max
@@ -210,7 +210,7 @@ extracted switch with wire resistance.
 The worst on-resistance lies at 2.05 V at every corner, where the NMOS is
 close to its threshold with body effect. The on-resistance leaves 14 % of
 margin at slow-hot and the hold step 16 % at fast-cold. The coupling from a
-to b in the extraction is 0.26 fF, most of it between the a and b strips
+to b in the extraction is 0.27 fF, most of it between the a and b strips
 inside the devices. Before the tracks were separated they ran side by side
 across the cell, with 2.8 fF between them and 0.55 % of feedthrough.
 
@@ -244,9 +244,9 @@ spreads in mV are given in the following table.
      - 0.211
      - 3.80
 
-The dummies cut the spread by 18 to 36 times. The extracted switch without
+The dummies cut the spread by 18 to 42 times. The extracted switch without
 dummies reads lower than the schematic because the shield and wiring add
-about 4 fF to b. On the schematic the feedthrough is under 0.0001 % with
+about 4 fF to b. On the schematic the feedthrough is under 0.00001 % with
 the dummies and under 0.00005 % without them, so the open devices add
 little beside the wiring.
 
@@ -372,7 +372,7 @@ The cells below pass the kit's DRC deck, LVS and extraction in
      - Area (um^2)
      - Devices
    * - switch
-     - 102.5
+     - 98.2
      - 4
    * - guard_ptap
      - 53.6

@@ -466,7 +466,7 @@ drawn and run through ``signoff run signoff/primitives.toml``.
        sidehalo of 8 um. With the switch's a and b Metal2 tracks on
        opposite sides of the device rows, about 2.5 um apart, a to b was
        still 0.53 fF. A Metal2 line tied to each ring between them, with
-       each track stopped at its last strip, brought it to 0.26 fF.
+       each track stopped at its last strip, brought it to 0.27 fF.
      - new
      - ``sidehalo 8`` in ihp-sg13g2-extract.tech, and the C lines between
        a and b in build/signoff/primitives/cells/switch/flat.spice before

@@ -53,7 +53,7 @@ def _levels(devices, root):
         tops.append(layout.gate_pads[0].y0 - layout.core.y0 + route.VIA_PAD)
         pads += [strip.y1 - route.VIA_PAD - layout.core.y0 for strip in layout.strips]
     a_bottom = max(tops) + METAL2_SPACE
-    b_top = min(-route.TRACK_HEIGHT, min(pads) - 2 * METAL2_SPACE - 2 * route.TRACK_HEIGHT)
+    b_top = min(-route.TRACK_HEIGHT, min(pads) - 2 * METAL2_SPACE - route.TRACK_HEIGHT)
     return a_bottom, b_top
 
 
@@ -103,8 +103,8 @@ def switch(nmos, pmos, dummy_nmos, dummy_pmos, name="switch", kit=KIT, root="bui
 
     The dummies sit on b, gated by the opposite clock, and each has half
     the fingers of its main device. The a track runs above the device rows
-    and the b track below them, so the open switch couples a to b only
-    through the devices. Ports: a b clk clkb VDD VSS.
+    and the b track below them, with a shield over b, so the open switch
+    couples a to b mostly inside the devices. Ports: a b clk clkb VDD VSS.
     """
     if nmos.model != "sg13_hv_nmos" or pmos.model != "sg13_hv_pmos":
         raise ValueError("switch needs an sg13_hv_nmos and an sg13_hv_pmos")

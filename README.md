@@ -89,12 +89,12 @@ resistance.
 | Figure | Typical | Slow-hot | Fast-cold | Limit |
 |---|---|---|---|---|
 | switch.ron_ohm | 3045 | 4287 | 2017 | 5000 max |
-| switch.feedthrough_pct | 0.052 | 0.052 | 0.052 | 0.1 max (own row) |
+| switch.feedthrough_pct | 0.0525 | 0.0525 | 0.0525 | 0.1 max (own row) |
 | switch.injection_mv | 0.137 | 0.093 | 0.211 | 0.25 max (own row) |
 
 | Cell | Area (um^2) |
 |---|---|
-| switch | 102.5 |
+| switch | 98.2 |
 | guard_ptap | 53.6 |
 | guard_nwell | 65.6 |
 
