@@ -26,6 +26,18 @@ def gate_via(cell, strap, x=None):
     return cell.via("via1", x, strap.center_y)
 
 
+def _strips(rows, x0, x1):
+    """Every source and drain strip of ROWS with its net, inside x0 to x1."""
+    for placed, nets in rows:
+        strips = placed.strips
+        if len(nets) != len(strips):
+            raise ValueError(f"{placed.device.model} has {len(strips)} strips, {len(nets)} nets given")
+        for strip, net in zip(strips, nets):
+            if not (x0 <= strip.x0 and strip.x1 <= x1):
+                raise ValueError(f"strip of net {net} lies outside the tracks")
+            yield strip, net
+
+
 def tracks(cell, rows, order, top, x0, x1, above=()):
     """Metal2 tracks below a row of devices, one per net.
 
@@ -39,20 +51,14 @@ def tracks(cell, rows, order, top, x0, x1, above=()):
     for index, net in enumerate(order):
         y1 = top - index * TRACK_PITCH
         found[net] = cell.paint("metal2", Rect(x0, y1 - TRACK_HEIGHT, x1, y1))
-    for placed, nets in rows:
-        strips = placed.strips
-        if len(nets) != len(strips):
-            raise ValueError(f"{placed.device.model} has {len(strips)} strips, {len(nets)} nets given")
-        for strip, net in zip(strips, nets):
-            if net in above:
-                continue
-            if net not in found:
-                raise ValueError(f"no track for net {net}")
-            track = found[net]
-            if not (x0 <= strip.x0 and strip.x1 <= x1):
-                raise ValueError(f"strip of net {net} lies outside the tracks")
-            cell.paint("metal1", Rect(strip.x0, track.y0, strip.x1, strip.y0 + METAL1_WIDTH))
-            cell.via("via1", strip.center_x, track.center_y)
+    for strip, net in _strips(rows, x0, x1):
+        if net in above:
+            continue
+        if net not in found:
+            raise ValueError(f"no track for net {net}")
+        track = found[net]
+        cell.paint("metal1", Rect(strip.x0, track.y0, strip.x1, strip.y0 + METAL1_WIDTH))
+        cell.via("via1", strip.center_x, track.center_y)
     return found
 
 
@@ -64,19 +70,13 @@ def upper_track(cell, rows, net, bottom, x0, x1):
     the nets that tracks() takes below the row.
     """
     track = cell.paint("metal2", Rect(x0, bottom, x1, bottom + TRACK_HEIGHT))
-    for placed, nets in rows:
-        strips = placed.strips
-        if len(nets) != len(strips):
-            raise ValueError(f"{placed.device.model} has {len(strips)} strips, {len(nets)} nets given")
-        for strip, strip_net in zip(strips, nets):
-            if strip_net != net:
-                continue
-            if not (x0 <= strip.x0 and strip.x1 <= x1):
-                raise ValueError(f"strip of net {net} lies outside the track")
-            if strip.height < VIA_PAD:
-                raise ValueError(f"strip of net {net} is too short for a via")
-            pad = cell.via("via1", strip.center_x, strip.y1 - VIA_PAD // 2)
-            vertical(cell, "metal2", strip.center_x, pad.y0, track.y1)
+    for strip, strip_net in _strips(rows, x0, x1):
+        if strip_net != net:
+            continue
+        if strip.height < VIA_PAD:
+            raise ValueError(f"strip of net {net} is too short for a via")
+        pad = cell.via("via1", strip.center_x, strip.y1 - VIA_PAD // 2)
+        vertical(cell, "metal2", strip.center_x, pad.y0, track.y1)
     return track
 
 
