@@ -13,6 +13,9 @@ import argparse
 import sys
 from pathlib import Path
 
+from sg13hv.mirror import reference_units
+from sg13hv.pair import UNIT_FINGERS
+
 # Transmission-gate switch, sampling-switch size
 # The dummies are half the main devices on the output side, so each
 # takes half the channel charge that the main device releases. The
@@ -37,6 +40,26 @@ GUARD = {
     "guard_nwell_pmos_fingers": 4,
 }
 
+# Differential pair test cell, the size expected for the OTA's input pair
+# Widths are per side. One dummy finger sits at each end of the row.
+PAIR = {
+    "pair_w":        40.0,
+    "pair_l":        1.0,
+    "pair_fingers":  8,
+}
+
+# Cascoded mirror test cell, hv NMOS 1:4
+# A unit is one reference-sized device of two fingers. The output holds
+# ratio times the reference's units in the mirror row and in the cascode
+# row.
+MIRROR = {
+    "mirror_unit_w":   4.0,
+    "mirror_l":        2.0,
+    "cascode_unit_w":  4.0,
+    "cascode_l":       1.0,
+    "mirror_ratio":    4,
+}
+
 
 def _with_dummies(sizes):
     result = dict(sizes)
@@ -50,11 +73,40 @@ def _with_dummies(sizes):
     return result
 
 
+def _pair(sizes):
+    result = dict(sizes)
+    fingers = sizes["pair_fingers"]
+    result["pair_dummy_w"] = 2 * sizes["pair_w"] / fingers
+    result["pair_dummy_l"] = sizes["pair_l"]
+    result["pair_dummy_fingers"] = 2
+    return result
+
+
+def _mirror(sizes):
+    """Schematic devices of the mirror: reference, output and end dummies."""
+    result = dict(sizes)
+    ratio = sizes["mirror_ratio"]
+    units = reference_units(ratio)
+    for row in ("mirror", "cascode"):
+        unit = sizes[f"{row}_unit_w"]
+        length = sizes[f"{row}_l"]
+        for device, count in (("ref", units), ("out", units * ratio)):
+            result[f"{row}_{device}_w"] = unit * count
+            result[f"{row}_{device}_l"] = length
+            result[f"{row}_{device}_fingers"] = UNIT_FINGERS * count
+        result[f"{row}_dummy_w"] = 2 * unit / UNIT_FINGERS
+        result[f"{row}_dummy_l"] = length
+        result[f"{row}_dummy_fingers"] = 2
+    return result
+
+
 def sizes():
     """Every size of the project, by name."""
     result = {}
     result.update(_with_dummies(SWITCH))
     result.update(GUARD)
+    result.update(_pair(PAIR))
+    result.update(_mirror(MIRROR))
     return result
 
 
