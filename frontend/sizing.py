@@ -49,15 +49,14 @@ PAIR = {
 }
 
 # Cascoded mirror test cell, hv NMOS 1:4
-# A unit is one reference-sized device of two fingers. The output holds
-# ratio times the reference's units in the mirror row and in the cascode
-# row.
+# Widths are the reference device's. The output device is ratio times as
+# wide, in the mirror row and in the cascode row.
 MIRROR = {
-    "mirror_unit_w":   4.0,
-    "mirror_l":        2.0,
-    "cascode_unit_w":  4.0,
-    "cascode_l":       1.0,
-    "mirror_ratio":    4,
+    "mirror_w":      4.0,
+    "mirror_l":      2.0,
+    "cascode_w":     4.0,
+    "cascode_l":     1.0,
+    "mirror_ratio":  4,
 }
 
 
@@ -88,7 +87,7 @@ def _mirror(sizes):
     ratio = sizes["mirror_ratio"]
     units = reference_units(ratio)
     for row in ("mirror", "cascode"):
-        unit = sizes[f"{row}_unit_w"]
+        unit = sizes[f"{row}_w"] / units
         length = sizes[f"{row}_l"]
         for device, count in (("ref", units), ("out", units * ratio)):
             result[f"{row}_{device}_w"] = unit * count

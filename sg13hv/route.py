@@ -89,3 +89,43 @@ def horizontal(cell, layer, y, x0, x1, width=WIRE_WIDTH):
     low, high = sorted((x0, x1))
     return cell.paint(layer, Rect(low, y - width // 2, high, y - width // 2 + width))
 
+
+
+def bus(cell, rows, order, top, x0, x1):
+    """Metal2 tracks below a row, each strip running on metal1 past all of them.
+
+    ORDER lists the nets from the track nearest the devices, whose top edge
+    is at TOP, and a net may hold more than one track. Each strip lands with
+    a via on every track of its net, so every strip has the same length and
+    crosses the same tracks. Returns (net, track) pairs in ORDER.
+    """
+    found = []
+    for index, net in enumerate(order):
+        y1 = top - index * TRACK_PITCH
+        found.append((net, cell.paint("metal2", Rect(x0, y1 - TRACK_HEIGHT, x1, y1))))
+    bottom = found[-1][1].y0
+    for strip, net in _strips(rows, x0, x1):
+        own = [track for name, track in found if name == net]
+        if not own:
+            raise ValueError(f"no track for net {net}")
+        cell.paint("metal1", Rect(strip.x0, bottom, strip.x1, strip.y0 + METAL1_WIDTH))
+        for track in own:
+            cell.via("via1", strip.center_x, track.center_y)
+    return found
+
+
+def tie_gate(cell, placed, finger, strip):
+    """Join the gate pad of FINGER to source/drain strip STRIP on metal1.
+
+    Used for dummies, whose gate takes the net of their outer strip. The
+    pad lies beyond the strip's end, so the joint goes round that end.
+    """
+    pad = placed.gate_pads[finger]
+    side = placed.strips[strip]
+    if pad.y0 >= side.y1:
+        cell.paint("metal1", Rect(side.x0, side.y1 - METAL1_WIDTH, side.x1, pad.y1))
+    elif pad.y1 <= side.y0:
+        cell.paint("metal1", Rect(side.x0, pad.y0, side.x1, side.y0 + METAL1_WIDTH))
+    else:
+        raise ValueError("gate pad lies beside the strip, not beyond its end")
+    return cell.paint("metal1", Rect(min(side.x0, pad.x0), pad.y0, max(side.x1, pad.x1), pad.y1))
