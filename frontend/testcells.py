@@ -6,6 +6,8 @@ from sg13hv.cell import Cell
 from sg13hv.devices import mos, split_width
 from sg13hv.geometry import Rect, bounding
 from sg13hv.guard import DEVICE_CLEARANCE, guard_ring
+from sg13hv.mirror import cascoded_mirror
+from sg13hv.pair import pair as pair_primitive
 from sg13hv.switch import switch as switch_primitive
 
 from .sizing import sizes
@@ -65,8 +67,23 @@ def guard_nwell(values=None, root="build/probe"):
     return _guarded("guard_nwell", "nwell", device("guard_nwell_pmos", "sg13_hv_pmos", values), root)
 
 
+def diffpair(values=None, root="build/probe"):
+    values = values or sizes()
+    return pair_primitive("sg13_hv_nmos", values["pair_w"], values["pair_l"], values["pair_fingers"],
+                          "centroid", guard="ptap", name="diffpair", root=root)
+
+
+def mirror(values=None, root="build/probe"):
+    values = values or sizes()
+    return cascoded_mirror("sg13_hv_nmos", values["mirror_w"], values["mirror_l"], values["cascode_w"],
+                           values["cascode_l"], values["mirror_ratio"], guard="ptap", name="mirror",
+                           root=root)
+
+
 CELLS = {
     "switch": switch,
     "guard_ptap": guard_ptap,
     "guard_nwell": guard_nwell,
+    "diffpair": diffpair,
+    "mirror": mirror,
 }

@@ -16,23 +16,34 @@ def _nanometres(value):
     return round(float(number) * (1000 if scale else 1e9))
 
 
+def _count(found, model, finger_width, length, fingers):
+    key = (model, finger_width, length)
+    found[key] = found.get(key, 0) + fingers
+
+
 def schematic_devices(cell):
-    found = []
+    """Finger count of each model, finger width and length in the netlist."""
+    found = {}
     for line in netlist.netlist(cell, ROOT).read_text().splitlines():
         fields = line.split()
         if not fields or not fields[0].upper().startswith("XM"):
             continue
         values = dict(field.split("=") for field in fields[6:])
-        found.append((fields[5], _nanometres(values["w"]), _nanometres(values["l"]), int(values["ng"])))
-    return sorted(found)
+        fingers = int(values["ng"])
+        _count(found, fields[5], _nanometres(values["w"]) // fingers, _nanometres(values["l"]), fingers)
+    return found
 
 
 def layout_devices(cell, root):
-    drawn = testcells.CELLS[cell](root=str(root))
-    return sorted((placed.device.model, placed.device.finger_width * placed.device.fingers,
-                   placed.device.length, placed.device.fingers) for placed in drawn.devices)
+    found = {}
+    for placed in testcells.CELLS[cell](root=str(root)).devices:
+        device = placed.device
+        _count(found, device.model, device.finger_width, device.length, device.fingers)
+    return found
 
 
+# A layout may draw two schematic devices as one row of fingers, so the
+# views are compared finger by finger.
 @pytest.mark.parametrize("cell", sorted(testcells.CELLS))
 def test_schematic_and_layout_hold_the_same_devices(cell, tmp_path):
     schematic = schematic_devices(cell)
