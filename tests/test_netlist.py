@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# test_netlist.py   xschem netlister on the switch
+# test_netlist.py   xschem netlister on the primitives
 # ------------------------------------------------------------------
 import re
 import shutil
@@ -34,6 +34,45 @@ def test_switch_ports_and_sizes():
         assert number(devices[name]["w"]) == pytest.approx(sizes[f"{key}_w"])
         assert number(devices[name]["l"]) == pytest.approx(sizes[f"{key}_l"])
         assert int(devices[name]["ng"]) == sizes[f"{key}_fingers"]
+
+
+# Pair and mirror: ports, then each device's nets and size keys
+PRIMITIVES = {
+    "diffpair": (["ga", "gb", "da", "db", "s", "VSS"], {
+        "XM1": (["da", "ga", "s", "VSS"], "pair"),
+        "XM2": (["db", "gb", "s", "VSS"], "pair"),
+        "XM3": (["s", "s", "s", "VSS"], "pair_dummy"),
+    }),
+    "mirror": (["ref", "out", "casc", "VSS"], {
+        "XM1": (["mr", "ref", "VSS", "VSS"], "mirror_ref"),
+        "XM2": (["mo", "ref", "VSS", "VSS"], "mirror_out"),
+        "XM3": (["ref", "casc", "mr", "VSS"], "cascode_ref"),
+        "XM4": (["out", "casc", "mo", "VSS"], "cascode_out"),
+        "XM5": (["VSS", "VSS", "VSS", "VSS"], "mirror_dummy"),
+        "XM6": (["mo", "mo", "mo", "VSS"], "cascode_dummy"),
+    }),
+}
+
+
+@pytest.mark.parametrize("cell", PRIMITIVES)
+def test_primitive_ports_and_sizes(cell):
+    ports, expected = PRIMITIVES[cell]
+    lines = netlist.netlist(cell, ROOT).read_text().splitlines()
+    subckt = next(line for line in lines if line.lower().startswith(".subckt"))
+    assert subckt.split()[1:] == [cell] + ports
+
+    sizes = sizing.sizes()
+    devices = {line.split()[0]: line.split() for line in lines if line.startswith("XM")}
+    assert devices.keys() == expected.keys()
+    for name, (nets, key) in expected.items():
+        fields = devices[name]
+        assert fields[1:5] == nets, name
+        assert fields[5] == "sg13_hv_nmos"
+        values = dict(field.split("=") for field in fields[6:])
+        assert number(values["w"]) == pytest.approx(sizes[f"{key}_w"])
+        assert number(values["l"]) == pytest.approx(sizes[f"{key}_l"])
+        assert int(values["ng"]) == sizes[f"{key}_fingers"]
+        assert values["m"] == "1"
 
 
 def test_missing_schematic_fails():
