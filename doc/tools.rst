@@ -535,3 +535,45 @@ while the guard-ring check was written.
      - new
      - ``db.Layout().read(path)`` on each of those files, and on an
        OASIS file renamed to guard_ptap.gds, which it read without error
+
+8. Found while drawing the pair and the mirror
+==============================================
+
+The facts below were found while the diffpair and mirror test cells were
+drawn and run through ``signoff run`` on a scratch configuration of the
+two cells and then on signoff/primitives.toml.
+
+.. list-table:: Facts from the pair and mirror test cells
+   :header-rows: 1
+   :widths: 4 46 10 40
+
+   * - No.
+     - Fact
+     - Status
+     - Command
+   * - 8.1
+     - The hv generators default to conn_gates 0, so each finger gets its
+       own poly contact and Metal1 pad (0.16 um tall, 0.96 um wide at
+       L = 1 um, 0.42 um apart over the strips). The fingers of one
+       generated device can therefore belong to different schematic
+       devices, and one row of diffusion holds both sides of a pair.
+     - new
+     - ``probe(mos("sg13_hv_nmos", 5.0, 1.0, 18))`` in sg13hv/devices.py
+   * - 8.2
+     - signoff's LVS drops a device whose drain, gate and source are one
+       net, on both sides, and does not compare its size. A dummy with
+       its gate on another net is kept and compared. A schematic dummy of
+       4 um where the layout had 10 um passed LVS, and a dummy gate moved
+       from s to VSS in the schematic failed it. tests/test_sizes.py
+       therefore compares the two views finger by finger.
+     - new
+     - ``signoff run build/scratch.toml --only lvs`` with the pair's
+       schematic netlist edited by hand in build/netlist
+   * - 8.3
+     - A Metal1 strap over a row's gate pads, 0.30 um tall from the pads'
+       lower edge, clears the source and drain strips below it by
+       0.21 um, over the 0.18 um of M1.b. The same strap crosses the
+       0.8 um gap between two generated devices without a DRC error.
+     - new
+     - ``signoff run build/scratch.toml --only drc`` on diffpair and
+       mirror
