@@ -353,6 +353,21 @@ deck is an ``op`` of one ``sg13_hv_nmos`` with w 2u, l 0.5u and ng 2 at
        prints ``Error: indexing a scalar (levels)``.
      - new
      - benches/switch.sp with ``let count = 1``
+   * - 4.10
+     - ``meas ... when`` does not find a crossing in the first step of a
+       dc sweep and prints ``Error: measure first when(WHEN) : out of
+       interval``. Crossings in the second and the last step are found.
+     - new
+     - ``dc V1 0 1 0.1`` on 1 kohm, then ``when v(a) = 0.05``, ``0.15``
+       and ``0.95``. The pair bench missed a balance at -24.99 mV in a
+       sweep from -25 mV, and found one at +24.99 mV.
+   * - 4.11
+     - At the default reltol of 1e-3 a dc sweep can leave a B source's
+       output current 0.04 % off its expression. With ``reltol=1e-7``
+       it matched to seven digits.
+     - new
+     - tests/cases/mirror_standin.sp with a peak at 2.005 V under
+       benches/mirror.sp, with and without the .option line
 
 
 5. signoff

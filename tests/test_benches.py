@@ -329,3 +329,235 @@ def test_bad_figure_line_fails(line, message):
 def test_figure_lines_are_collected():
     text = "hold_step = -3.5e-03\nhold_step = -3.4e-03\nDoing analysis at TEMP = 27\nron_ohm = 2.5e+03\n"
     assert parse_figures(text) == {"hold_step": [-3.5e-3, -3.4e-3], "ron_ohm": [2.5e3]}
+
+
+# ------------------------------------------------------------------
+# Stand-ins with changed parameters
+# ------------------------------------------------------------------
+def standin_with(path, folder, **changes):
+    """A copy of stand-in PATH in FOLDER with CHANGES to its .param lines, and its parameters."""
+    lines = Path(path).read_text().splitlines()
+    left = dict(changes)
+    for number, line in enumerate(lines):
+        match = PARAM.match(line.strip())
+        if match and match.group(1) in left:
+            lines[number] = f".param {match.group(1)} = {left.pop(match.group(1))!r}"
+    assert not left, f"no .param line for {', '.join(left)} in {path}"
+    copy = Path(folder) / Path(path).name
+    copy.write_text("\n".join(lines) + "\n")
+    return copy, standin_parameters(copy)
+
+
+# ------------------------------------------------------------------
+# Pair bench
+# ------------------------------------------------------------------
+PAIR_DECK    = BENCHES / "pair.sp"
+PAIR_STANDIN = CASES / "pair_standin.sp"
+PAIR_FIGURES = ("offset_mv", "offset_signed_mv")
+
+# Bench conditions
+PAIR_SWEEP_END = 25e-3
+
+# The stand-in's balance is known exactly, so the tolerance is 0.1 uV,
+# well under the few microvolts that the bench must resolve.
+OFFSET_TOLERANCE = 1e-4
+
+
+def pair_run(folder, offset, deck=None):
+    standin, _ = standin_with(PAIR_STANDIN, folder, offset=offset)
+    return run_bench(deck or PAIR_DECK.read_text(), standin, folder, PAIR_FIGURES)
+
+
+# Faults
+def signed_for_magnitude(deck):
+    return substituted(deck, "1000 * abs(balance)", "1000 * balance")
+
+
+def drains_apart(deck):
+    return substituted(deck, "Vdb vdd db {vdd - 2.5}", "Vdb vdd db {vdd - 2.4}")
+
+
+def sweep_cut_short(deck):
+    return substituted(deck, "dc Vdiff -25.025m 25m 25u", "dc Vdiff -25.025m 24.975m 25u")
+
+
+# Equal sizes of both signs, then unequal sizes with either sign the larger
+@pytest.mark.parametrize("offset", [0.30e-3, -0.30e-3, 0.45e-3, -0.45e-3],
+                         ids=["plus_0.30", "minus_0.30", "plus_0.45", "minus_0.45"])
+def test_pair_reads_offset_magnitude(offset, tmp_path):
+    values = pair_run(tmp_path, offset)
+    assert values["offset_mv"] == [pytest.approx(1000 * abs(offset), abs=OFFSET_TOLERANCE)]
+    assert values["offset_signed_mv"] == [pytest.approx(1000 * offset, abs=OFFSET_TOLERANCE)]
+
+
+@pytest.mark.parametrize("offset", [PAIR_SWEEP_END - 10e-6, -(PAIR_SWEEP_END - 10e-6)],
+                         ids=["plus", "minus"])
+def test_pair_reads_offset_inside_sweep_end(offset, tmp_path):
+    values = pair_run(tmp_path, offset)
+    assert values["offset_mv"] == [pytest.approx(1000 * abs(offset), abs=OFFSET_TOLERANCE)]
+
+
+@pytest.mark.parametrize("offset", [PAIR_SWEEP_END + 10e-6, -(PAIR_SWEEP_END + 10e-6)],
+                         ids=["plus", "minus"])
+def test_pair_offset_past_sweep_end_prints_nothing(offset, tmp_path):
+    with pytest.raises(BenchError, match="ngspice error .*out of interval"):
+        pair_run(tmp_path, offset)
+    log = (tmp_path / "bench.log").read_text()
+    assert not any(f"{name} = " in log for name in PAIR_FIGURES)
+
+
+def test_pair_signed_offset_is_caught(tmp_path):
+    deck = signed_for_magnitude(PAIR_DECK.read_text())
+    [value] = pair_run(tmp_path, -0.30e-3, deck)["offset_mv"]
+    assert value == pytest.approx(-0.30, abs=OFFSET_TOLERANCE)
+    assert value != pytest.approx(0.30, abs=OFFSET_TOLERANCE)
+
+
+def test_pair_drains_apart_are_caught(tmp_path):
+    deck = drains_apart(PAIR_DECK.read_text())
+    [value] = pair_run(tmp_path, 0.30e-3, deck)["offset_mv"]
+    assert value != pytest.approx(0.30, abs=OFFSET_TOLERANCE)
+
+
+def test_pair_sweep_cut_short_prints_nothing(tmp_path):
+    deck = sweep_cut_short(PAIR_DECK.read_text())
+    with pytest.raises(BenchError, match="printed no offset_mv"):
+        pair_run(tmp_path, 0.30e-3, deck)
+
+
+# ------------------------------------------------------------------
+# Mirror bench
+# ------------------------------------------------------------------
+MIRROR_DECK    = BENCHES / "mirror.sp"
+MIRROR_STANDIN = CASES / "mirror_standin.sp"
+MIRROR_FIGURES = ("error_pct",)
+
+# Bench conditions
+OUTPUT_SWEEP = [0.8 + 0.01 * step for step in range(251)]
+
+MIRROR_TOLERANCE = 1e-4
+
+# Worst at either end and of either sign, a peak inside the range, and
+# narrow peaks one step outside it, which must not count
+MIRROR_CASES = {
+    "worst_at_low_end":   {"err_low": 0.012, "err_high": -0.008},
+    "worst_at_high_end":  {"err_low": 0.008, "err_high": -0.012},
+    "negative_low_end":   {"err_low": -0.012, "err_high": 0.008},
+    "peak_inside":        {"err_low": 0.002, "err_high": -0.002, "peak": 0.01,
+                           "peak_at": 2.005, "peak_width": 0.05},
+    "peak_below_range":   {"err_low": 0.004, "err_high": -0.002, "peak": 0.05,
+                           "peak_at": 0.79, "peak_width": 0.002},
+    "peak_above_range":   {"err_low": -0.002, "err_high": 0.004, "peak": 0.05,
+                           "peak_at": 3.31, "peak_width": 0.002},
+}
+
+
+def output_error(parameters, level):
+    slope = (parameters["err_high"] - parameters["err_low"]) / (parameters["v_high"] - parameters["v_low"])
+    peak = parameters["peak"] * math.exp(-((level - parameters["peak_at"]) / parameters["peak_width"]) ** 2)
+    return parameters["err_low"] + slope * (level - parameters["v_low"]) + peak
+
+
+def error_pct(parameters, sweep=OUTPUT_SWEEP, worst=max):
+    return worst(100 * abs(output_error(parameters, level)) for level in sweep)
+
+
+def mirror_run(folder, case, deck=None):
+    standin, parameters = standin_with(MIRROR_STANDIN, folder, **MIRROR_CASES[case])
+    [value] = run_bench(deck or MIRROR_DECK.read_text(), standin, folder, MIRROR_FIGURES)["error_pct"]
+    return value, parameters
+
+
+# Faults
+def range_moved_down(deck):
+    return substituted(deck, "dc Vout 0.8 3.3 10m", "dc Vout 0.79 3.29 10m")
+
+
+def range_moved_up(deck):
+    return substituted(deck, "dc Vout 0.8 3.3 10m", "dc Vout 0.81 3.31 10m")
+
+
+def mean_for_worst_error(deck):
+    return substituted(deck, "vecmax(error)", "mean(error)")
+
+
+def signed_error(deck):
+    return substituted(deck, "abs(-i(Vout) - 4 * i(Vref))", "(-i(Vout) - 4 * i(Vref))")
+
+
+def range_cut_short(deck):
+    return substituted(deck, "dc Vout 0.8 3.3 10m", "dc Vout 0.8 3.29 10m")
+
+
+@pytest.mark.parametrize("case", MIRROR_CASES)
+def test_mirror_error_matches_hand(case, tmp_path):
+    value, parameters = mirror_run(tmp_path, case)
+    assert value == pytest.approx(error_pct(parameters), rel=MIRROR_TOLERANCE)
+
+
+def test_mirror_cases_place_the_worst(tmp_path):
+    ends = {}
+    for case in ("worst_at_low_end", "worst_at_high_end", "negative_low_end"):
+        _, parameters = standin_with(MIRROR_STANDIN, tmp_path, **MIRROR_CASES[case])
+        errors = [abs(output_error(parameters, level)) for level in OUTPUT_SWEEP]
+        ends[case] = errors.index(max(errors))
+    assert ends == {"worst_at_low_end": 0, "worst_at_high_end": len(OUTPUT_SWEEP) - 1,
+                    "negative_low_end": 0}
+
+
+@pytest.mark.parametrize("fault, case, sweep, worst", [
+    (range_moved_down, "peak_below_range", [level - 0.01 for level in OUTPUT_SWEEP], max),
+    (range_moved_up, "peak_above_range", [level + 0.01 for level in OUTPUT_SWEEP], max),
+    (range_moved_up, "worst_at_low_end", [level + 0.01 for level in OUTPUT_SWEEP], max),
+    (mean_for_worst_error, "worst_at_low_end", OUTPUT_SWEEP, mean),
+], ids=["range_down_peak", "range_up_peak", "range_up_low_end", "mean_for_worst"])
+def test_mirror_fault_moves_error_out_of_tolerance(fault, case, sweep, worst, tmp_path):
+    value, parameters = mirror_run(tmp_path, case, fault(MIRROR_DECK.read_text()))
+    assert value == pytest.approx(error_pct(parameters, sweep, worst), rel=MIRROR_TOLERANCE)
+    assert value != pytest.approx(error_pct(parameters), rel=MIRROR_TOLERANCE)
+
+
+def test_mirror_signed_error_is_caught(tmp_path):
+    value, parameters = mirror_run(tmp_path, "worst_at_high_end", signed_error(MIRROR_DECK.read_text()))
+    assert value == pytest.approx(100 * parameters["err_low"], rel=MIRROR_TOLERANCE)
+    assert value != pytest.approx(error_pct(parameters), rel=MIRROR_TOLERANCE)
+
+
+def test_mirror_range_cut_short_prints_nothing(tmp_path):
+    deck = range_cut_short(MIRROR_DECK.read_text())
+    with pytest.raises(BenchError, match="printed no error_pct"):
+        mirror_run(tmp_path, "worst_at_low_end", deck)
+
+
+# ------------------------------------------------------------------
+# Missing and garbled stand-ins of the pair and mirror
+# ------------------------------------------------------------------
+STANDINS = {"pair": (PAIR_DECK, PAIR_STANDIN, PAIR_FIGURES),
+            "mirror": (MIRROR_DECK, MIRROR_STANDIN, MIRROR_FIGURES)}
+
+
+@pytest.mark.parametrize("bench", STANDINS)
+@pytest.mark.parametrize("garble", [
+    lambda text: text[:len(text) // 2],
+    lambda text: text.replace(".ends", ".end"),
+    lambda text: text.replace(" I = ", " I = (", 1),
+    lambda text: "",
+], ids=["cut", "no_ends", "unbalanced", "empty"])
+def test_garbled_primitive_standin_fails(bench, garble, tmp_path):
+    deck, path, figures = STANDINS[bench]
+    text = path.read_text()
+    garbled = garble(text)
+    assert garbled != text
+    standin = tmp_path / "garbled.sp"
+    standin.write_text(garbled)
+    with pytest.raises(BenchError, match="ngspice error"):
+        run_bench(deck.read_text(), standin, tmp_path, figures)
+    log = (tmp_path / "bench.log").read_text()
+    assert not any(f"{name} = " in log for name in figures)
+
+
+@pytest.mark.parametrize("bench", STANDINS)
+def test_missing_primitive_standin_fails(bench, tmp_path):
+    deck, _, figures = STANDINS[bench]
+    with pytest.raises(BenchError, match="ngspice error .*include file"):
+        run_bench(deck.read_text(), tmp_path / "no_such_standin.sp", tmp_path, figures)
