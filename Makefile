@@ -13,7 +13,7 @@ CONFIGS     ?= $(wildcard signoff/*.toml)
 SIGNOFF      = $(filter-out %.limits.toml,$(CONFIGS))
 STUDY        = build/study
 
-.PHONY: all setup tools sizes netlist layout rings signoff test study-switch study-dummies clean
+.PHONY: all setup tools sizes netlist layout rings signoff test study-switch study-dummies study-benches clean
 
 all: signoff
 
@@ -83,6 +83,12 @@ study-switch: tools
 # Hold step with and without the dummies; needs a finished make signoff
 study-dummies: setup
 	$(PYTHON) studies/switch_dummies.py
+
+# Pair and mirror benches and the mirror's saturation window, on the
+# schematics at the three corners
+study-benches: setup
+	$(PYTHON) -m frontend.netlist diffpair mirror
+	$(PYTHON) studies/primitive_benches.py
 
 clean:
 	rm -rf build

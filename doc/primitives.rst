@@ -386,3 +386,274 @@ generator draws 0.62 um past the diffusion, so the two PMOS share one well
 at the normal device gap. Every tap keeps 0.6 um from the core of the
 nearest device. At 0.5 um the kit's deck reports TGO.b, the 0.27 um space
 from the thick-oxide marker to Activ outside it.
+
+5. Differential pair
+====================
+
+The pair holds two hv NMOS devices, a and b, on a common source s. One
+dummy finger sits at each end of the row with its gate and outer strip
+tied to s. The schematic, xschem/diffpair.sch, draws the two dummies as
+one device of two fingers.
+
+The ports are listed below in the order of the subcircuit.
+
+.. list-table:: Pair ports
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - ga
+     - gate of device a
+   * - gb
+     - gate of device b
+   * - da
+     - drain of device a
+   * - db
+     - drain of device b
+   * - s
+     - common source, dummies
+   * - VSS
+     - bulk
+
+The test cell has the size expected for the OTA's input pair, given
+below from frontend/sizing.py. W is the width of all fingers together.
+
+.. list-table:: Pair test cell sizes
+   :header-rows: 1
+
+   * - Device
+     - W (um)
+     - L (um)
+     - Fingers
+   * - a, b (each)
+     - 40
+     - 1.0
+     - 8
+   * - end dummies
+     - 10
+     - 1.0
+     - 2
+
+5.1 Pair bench
+--------------
+
+benches/pair.sp sinks an ideal 10 uA tail from s and holds both drains at
+2.5 V through two identical sources, which read the drain currents. The
+gates sit at 1.65 V plus and minus half the input difference. The
+difference is swept from -25.025 mV to +25 mV in 25 uV steps, and
+offset_mv is the magnitude of the difference at which the two drain
+currents are equal, interpolated by ``meas``. offset_signed_mv gives its
+sign for information. The first step lies below -25 mV because ``meas``
+skips a crossing in the first step of a sweep (doc/tools.rst, 4.10), so
+a balance is found from -25 mV to +25 mV. The bench prints nothing when
+the balance lies outside that span or the sweep stops short. It runs with
+reltol 1e-7, because 1 uV of offset moves the 5 uA drain currents by only
+about 1e-4 uA.
+
+tests/test_benches.py runs the bench in plain ngspice on an ideal stand-in
+(tests/cases/pair_standin.sp) of two square-law sources with a built-in
+offset and the same channel-length modulation on both drains. Offsets of
++0.30, -0.30, +0.45 and -0.45 mV must read their magnitude within 0.1 uV,
+and +/-24.99 mV must read 24.99 mV. At +/-25.01 mV the bench must print
+nothing. The offset without its magnitude, a drain source 0.1 V apart and
+a sweep one step short are caught by the same tests.
+
+The figures below were run by ``make study-benches``
+(studies/primitive_benches.py) on the schematic netlist in plain ngspice
+with the kit's corner sections of cornerMOShv.lib. The times are wall
+times of one ngspice run on one thread.
+
+.. list-table:: Pair figures on the schematic
+   :header-rows: 1
+
+   * - Corner
+     - offset_mv
+     - Run time (s)
+   * - typical (tt, 27 C)
+     - 4.1e-10
+     - 0.24
+   * - slow-hot (ss, 85 C)
+     - 3.0e-10
+     - 0.21
+   * - fast-cold (ff, -40 C)
+     - 5.9e-10
+     - 0.22
+   * - limit
+     - 0.5 max
+     -
+
+The schematic is symmetric, so its offset is nil, and the row
+pair_offset is judged on the extracted cell once its layout exists. The
+same study places a voltage source in series with the gate of device a
+on a copy of the netlist. At the typical corner the bench read back
++20 mV, -20 mV and +5 uV as 20, -20 and 0.005 mV to six digits.
+
+6. Cascoded mirror
+==================
+
+The mirror is a low-voltage cascode 1:4 of hv NMOS. The reference
+current enters ref, which is the drain of the reference cascode and the
+gate of both mirror devices. The cascodes take their gate bias from casc,
+and the mirror devices' drains are the nets mr and mo. The mirror row and
+the cascode row each end in a dummy finger at both ends, drawn in the
+schematic, xschem/mirror.sch, as one device of two fingers per row. The
+mirror row's dummies are tied to VSS and the cascode row's to mo.
+
+The ports are listed below in the order of the subcircuit.
+
+.. list-table:: Mirror ports
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - ref
+     - reference current input
+   * - out
+     - output, 4 times the reference current
+   * - casc
+     - cascode gate bias
+   * - VSS
+     - sources and bulk
+
+The devices are given below from frontend/sizing.py, with W the width of
+all fingers together.
+
+.. list-table:: Mirror test cell devices
+   :header-rows: 1
+
+   * - Device
+     - Drain, gate, source
+     - W (um)
+     - L (um)
+     - Fingers
+   * - XM1 mirror reference
+     - mr, ref, VSS
+     - 4
+     - 2.0
+     - 2
+   * - XM2 mirror output
+     - mo, ref, VSS
+     - 16
+     - 2.0
+     - 8
+   * - XM3 cascode reference
+     - ref, casc, mr
+     - 4
+     - 1.0
+     - 2
+   * - XM4 cascode output
+     - out, casc, mo
+     - 16
+     - 1.0
+     - 8
+   * - XM5 mirror-row dummies
+     - VSS, VSS, VSS
+     - 4
+     - 2.0
+     - 2
+   * - XM6 cascode-row dummies
+     - mo, mo, mo
+     - 4
+     - 1.0
+     - 2
+
+6.1 Mirror bench
+----------------
+
+benches/mirror.sp feeds an ideal 5 uA from vdd into ref, holds casc at
+1.32 V and sweeps out from 0.8 V to 3.3 V in 10 mV steps. error_pct is
+the worst of abs(I(out) - 4 I(ref)) / (4 I(ref)) over the sweep, in
+percent. The bench prints nothing unless all 251 points converged. It
+runs with reltol 1e-7, because at the default of 1e-3 a B source's
+current settled 0.04 % off (doc/tools.rst, 4.11).
+
+The bias and the range were chosen from studies/mirror_window.sp, which
+sweeps casc and out on the schematic at each corner and reads the
+saturation margins (Vds - Vdsat) of the PSP model. The values are given
+in the following table, with Vgs, Vth and Vdsat at casc = 1.32 V and
+out = 0.8 V.
+
+.. list-table:: Mirror saturation window (V)
+   :header-rows: 1
+
+   * - Quantity
+     - typical
+     - slow-hot
+     - fast-cold
+   * - casc, lowest with XM1 saturated
+     - 1.028
+     - 1.086
+     - 0.969
+   * - casc, highest with XM3 saturated
+     - 1.574
+     - 1.596
+     - 1.548
+   * - Vgs, Vth, Vdsat of XM1
+     - 0.821, 0.589, 0.216
+     - 0.841, 0.587, 0.244
+     - 0.799, 0.585, 0.188
+   * - Vgs, Vth, Vdsat of XM3
+     - 0.871, 0.733, 0.166
+     - 0.891, 0.739, 0.192
+     - 0.847, 0.721, 0.139
+   * - margin of XM1, XM3
+     - 0.233, 0.206
+     - 0.185, 0.221
+     - 0.285, 0.187
+   * - out, lowest with XM4 saturated
+     - 0.612
+     - 0.617
+     - 0.609
+   * - out, lowest with XM2 saturated
+     - 0.235
+     - 0.275
+     - 0.200
+   * - margin of XM2, XM4 at 0.8 V
+     - 0.233, 0.185
+     - 0.185, 0.180
+     - 0.285, 0.188
+
+The window common to the three corners runs from 1.09 V to 1.55 V, and
+1.32 V is its middle. The cascode's Vgs plus the mirror device's Vdsat,
+and the two Vgs less the cascode's Vdsat, estimate its edges within
+0.07 V. The range starts about one Vdsat above the output cascode's edge
+and ends at the supply.
+
+tests/test_benches.py runs the bench on an ideal stand-in
+(tests/cases/mirror_standin.sp) whose output is 4 I(ref) times a factor
+that is linear in the output voltage, with an optional gaussian peak. The
+figure must match the hand value within 0.01 % of itself with the worst
+at the low end, at the high end and of either sign, and with a peak
+inside the range. A narrow peak one step (10 mV) below or above the
+range must not count. A range moved by one step, a mean for the worst, a
+signed error and a range one step short are caught. For both benches a missing, cut, empty or
+unbalanced stand-in must fail the run with no figure.
+
+The figures below were run by ``make study-benches`` on the schematic
+netlist in plain ngspice, as for the pair.
+
+.. list-table:: Mirror figures on the schematic
+   :header-rows: 1
+
+   * - Corner
+     - error_pct
+     - Run time (s)
+   * - typical (tt, 27 C)
+     - 0.561
+     - 0.17
+   * - slow-hot (ss, 85 C)
+     - 0.565
+     - 0.14
+   * - fast-cold (ff, -40 C)
+     - 0.574
+     - 0.17
+   * - limit
+     - 2 max
+     -
+
+The worst lies at 3.3 V at every corner, and the error is under 0.01 %
+at 0.8 V. At 3.3 V and the typical corner the output cascode's
+impact-ionisation current to the bulk (iavl of the model, 74 nA) makes
+up 0.37 % of the 0.56 %. ``signoff sim signoff/primitives.toml pair
+--schematic`` and ``mirror --schematic``, run with diffpair and mirror
+added to the library's cells in a local copy, gave the same figures.

@@ -26,6 +26,7 @@ set-up on a fresh machine and run the work.
 | `make rings` | Draws the layouts and runs the project's guard-ring rule on every cell with a ring (also part of `make signoff`) |
 | `make study-switch` | Runs the switch's hand-estimate deck in plain ngspice (doc/primitives.rst, section 2.2) |
 | `make study-dummies` | After `make signoff`, runs the switch bench with and without the dummies (doc/primitives.rst, section 2.1) |
+| `make study-benches` | Runs the pair and mirror benches and the mirror's saturation window on the schematics at the three corners in plain ngspice (doc/primitives.rst, sections 5.1 and 6.1) |
 | `make clean` | Removes build/, the venv included |
 
 The Python packages are installed into a virtual environment of the clone,
