@@ -359,64 +359,72 @@ tests/test_ringcheck.py fail copies of them with a 2 um gap cut through one
 side, a side without contacts or a gap 10 nm past the limit, and the switch
 with a device moved out of its ring.
 
-4. Sign-off state
-=================
-
-The cells below pass the kit's DRC deck, LVS and extraction in
-``signoff run signoff/primitives.toml``.
-
-.. list-table:: Test cells
-   :header-rows: 1
-
-   * - Cell
-     - Area (um^2)
-     - Devices
-   * - switch
-     - 98.2
-     - 4
-   * - guard_ptap
-     - 53.6
-     - 1
-   * - guard_nwell
-     - 65.6
-     - 1
-
-Devices are placed by their cores, without the n-well that the PMOS
-generator draws 0.62 um past the diffusion, so the two PMOS share one well
-at the normal device gap. Every tap keeps 0.6 um from the core of the
-nearest device. At 0.5 um the kit's deck reports TGO.b, the 0.27 um space
-from the thick-oxide marker to Activ outside it.
-
-5. Differential pair
+4. Differential pair
 ====================
 
-The pair holds two hv NMOS devices, a and b, on a common source s. One
-dummy finger sits at each end of the row with its gate and outer strip
-tied to s. The schematic, xschem/diffpair.sch, draws the two dummies as
-one device of two fingers.
+``pair(model, w, l, fingers, pattern_name, guard)`` draws two devices, a
+and b, each of total width w in the given number of fingers, in one row
+of diffusion with a shared source s. A unit is two fingers around one
+drain strip with a source strip on either side, so each device has an
+even finger count. The units follow one of the patterns in the table
+below. A dummy finger at each end of the row gives the end units the same
+neighbours as the inner ones. Its gate and its outer strip are tied to s,
+so the dummy is off.
 
-The ports are listed below in the order of the subcircuit.
+.. list-table:: Pair patterns
+   :header-rows: 1
+
+   * - Pattern
+     - Order of units
+     - Fingers per device
+   * - interdigitated
+     - abab...
+     - a multiple of 2
+   * - centroid
+     - abba, repeated
+     - a multiple of 4
+
+The gate pads of each unit are joined over its drain strip and rise on
+Metal1 to two Metal2 gate tracks above the row, ga nearest. The source and
+drain strips run down on Metal1 to four Metal2 tracks below the row, in
+the order s, da, db, s from the devices. Every strip runs past all four
+tracks and lands with a via on each track of its own net, and every gate
+riser runs past both gate tracks. Each side therefore has the same length
+of Metal1 on its drain and gate, crosses the same tracks, and has its
+drain track between the other drain and a source track. The tracks leave
+the cell on the left, out past the guard ring.
+
+The generator refuses an unknown pattern, a finger count that is odd,
+under 2 or, for centroid, not a multiple of 4, and any device that the
+core refuses. The row is one device of 2 fingers + 2 per side, so a side
+can have at most 49 fingers. A guard ring must be a p-tap ring around
+NMOS or an n-well ring around PMOS, and the ring's net becomes the body
+port. Without a ring the parent cell must tap the body.
 
 .. list-table:: Pair ports
    :header-rows: 1
 
    * - Port
+     - Layer
      - Function
-   * - ga
-     - gate of device a
-   * - gb
-     - gate of device b
-   * - da
-     - drain of device a
-   * - db
-     - drain of device b
+   * - ga, gb
+     - Metal2, left
+     - gates of a and b
+   * - da, db
+     - Metal2, left
+     - drains of a and b
    * - s
-     - common source, dummies
-   * - VSS
-     - bulk
+     - Metal2, left
+     - shared source, the track nearest the devices
+   * - VSS or VDD
+     - Metal1
+     - guard ring and body
 
-The test cell has the size expected for the OTA's input pair, given
-below from frontend/sizing.py. W is the width of all fingers together.
+The test cell diffpair has the size expected for the OTA's input pair. It
+is drawn in hv NMOS with the centroid pattern in a p-tap ring, and its
+sizes are given below from frontend/sizing.py. W is the width of all
+fingers together, and the schematic draws the two end dummies as one
+device of two fingers.
 
 .. list-table:: Pair test cell sizes
    :header-rows: 1
@@ -434,7 +442,7 @@ below from frontend/sizing.py. W is the width of all fingers together.
      - 1.0
      - 2
 
-5.1 Pair bench
+4.1 Pair bench
 --------------
 
 benches/pair.sp sinks an ideal 10 uA tail from s and holds both drains at
@@ -444,7 +452,7 @@ difference is swept from -25.025 mV to +25 mV in 25 uV steps, and
 offset_mv is the magnitude of the difference at which the two drain
 currents are equal, interpolated by ``meas``. offset_signed_mv gives its
 sign for information. The first step lies below -25 mV because ``meas``
-skips a crossing in the first step of a sweep (doc/tools.rst, 4.10), so
+skips a crossing in the first step of a sweep (Tool behaviour, 4.10), so
 a balance is found from -25 mV to +25 mV. The bench prints nothing when
 the balance lies outside that span or the sweep stops short. It runs with
 reltol 1e-7, because 1 uV of offset moves the 5 uA drain currents by only
@@ -482,41 +490,96 @@ times of one ngspice run on one thread.
      - 0.5 max
      -
 
-The schematic is symmetric, so its offset is nil, and the row
-pair_offset is judged on the extracted cell once its layout exists. The
+The schematic is symmetric, so its offset is nil. The row pair_offset is
+judged on the extracted cell, whose figures are in section 6. The
 same study places a voltage source in series with the gate of device a
 on a copy of the netlist. At the typical corner the bench read back
 +20 mV, -20 mV and +5 uV as 20, -20 and 0.005 mV to six digits.
 
-6. Cascoded mirror
+5. Cascoded mirror
 ==================
 
-The mirror is a low-voltage cascode 1:4 of hv NMOS. The reference
-current enters ref, which is the drain of the reference cascode and the
-gate of both mirror devices. The cascodes take their gate bias from casc,
-and the mirror devices' drains are the nets mr and mo. The mirror row and
-the cascode row each end in a dummy finger at both ends, drawn in the
-schematic, xschem/mirror.sch, as one device of two fingers per row. The
-mirror row's dummies are tied to VSS and the cascode row's to mo.
+``cascoded_mirror(model, w, l, cascode_w, cascode_l, ratio, guard)`` draws
+a low-voltage cascode mirror of ratio 1:N. The mirror devices' gates are
+tied to ref, which is the drain of the reference cascode, and the cascode
+gates to casc, which is biased from outside. w and l size the reference
+mirror device, cascode_w and cascode_l its cascode, and the output
+devices are N times as wide.
 
-The ports are listed below in the order of the subcircuit.
+.. list-table:: Mirror devices
+   :header-rows: 1
+
+   * - Device
+     - Drain
+     - Gate
+     - Source
+     - Width
+   * - Reference mirror
+     - mr
+     - ref
+     - VSS
+     - w
+   * - Output mirror
+     - mo
+     - ref
+     - VSS
+     - N w
+   * - Reference cascode
+     - ref
+     - casc
+     - mr
+     - cascode_w
+   * - Output cascode
+     - out
+     - casc
+     - mo
+     - N cascode_w
+
+Both rows are built of two-finger units. A row is symmetric about its
+middle only if at most one device has an odd unit count, so the reference
+takes one unit for an even ratio and two for an odd one. The units lie in
+a symmetric order with the reference in the middle (bbabb for 1:4) or near
+the quarter points (bbabbabb for 1:3), and the end units are always output
+units. The mirror row is one device with its sources on VSS and a dummy
+finger at each end, tied to VSS. The cascode row above repeats the order.
+Its reference and output units have different sources, so each run of
+equal units is a device of its own, 0.8 um from the next, with a dummy
+finger at each end of the row tied to mo.
+
+The mirror row's strips run down to three Metal2 tracks below it (VSS,
+mr, mo). Four tracks lie between the rows, out, mo, mr and ref from the
+cascode row down, and the cascode strips run down to them. The ref track
+is the lowest, so the mirror's gate strap rises to it on Metal2 without a
+crossing. mr is joined between the two groups of tracks on Metal3 at the
+left, and mo at the right. The VSS track is tied to the guard ring on both
+sides. ref and out leave on the left on Metal2, and casc at the top.
+
+The generator refuses a ratio that is not a whole number (2.5) or lies
+outside 1 to 8 (9), any device that the core refuses, and a guard ring of
+the wrong kind.
 
 .. list-table:: Mirror ports
    :header-rows: 1
 
    * - Port
+     - Layer
      - Function
    * - ref
-     - reference current input
+     - Metal2, left
+     - reference current input, mirror gates
    * - out
-     - output, 4 times the reference current
+     - Metal2, left
+     - output
    * - casc
+     - Metal2, top
      - cascode gate bias
-   * - VSS
-     - sources and bulk
+   * - VSS or VDD
+     - Metal1
+     - sources, guard ring and body
 
-The devices are given below from frontend/sizing.py, with W the width of
-all fingers together.
+The test cell mirror is an hv NMOS mirror 1:4 in a p-tap ring. Its
+devices are given below from frontend/sizing.py, with W the width of all
+fingers together.
 
 .. list-table:: Mirror test cell devices
    :header-rows: 1
@@ -557,7 +620,7 @@ all fingers together.
      - 1.0
      - 2
 
-6.1 Mirror bench
+5.1 Mirror bench
 ----------------
 
 benches/mirror.sp feeds an ideal 5 uA from vdd into ref, holds casc at
@@ -565,7 +628,7 @@ benches/mirror.sp feeds an ideal 5 uA from vdd into ref, holds casc at
 the worst of abs(I(out) - 4 I(ref)) / (4 I(ref)) over the sweep, in
 percent. The bench prints nothing unless all 251 points converged. It
 runs with reltol 1e-7, because at the default of 1e-3 a B source's
-current settled 0.04 % off (doc/tools.rst, 4.11).
+current settled 0.04 % off (Tool behaviour, 4.11).
 
 The bias and the range were chosen from studies/mirror_window.sp, which
 sweeps casc and out on the schematic at each corner and reads the
@@ -655,5 +718,102 @@ The worst lies at 3.3 V at every corner, and the error is under 0.01 %
 at 0.8 V. At 3.3 V and the typical corner the output cascode's
 impact-ionisation current to the bulk (iavl of the model, 74 nA) makes
 up 0.37 % of the 0.56 %. ``signoff sim signoff/primitives.toml pair
---schematic`` and ``mirror --schematic``, run with diffpair and mirror
-added to the library's cells in a local copy, gave the same figures.
+--schematic`` and ``mirror --schematic`` give the same figures.
+
+5.2 Schematic against extraction
+--------------------------------
+
+The same bench was run on the schematic netlist and on the extracted
+netlist (with wire resistance) at the typical corner, by ``signoff sim
+signoff/primitives.toml mirror --corner typical`` with and without
+``--schematic``. The results are given in the following table.
+
+.. list-table:: Mirror error, schematic and extracted, typical corner
+   :header-rows: 1
+
+   * - Netlist
+     - error_pct
+   * - schematic
+     - 0.561
+   * - extracted
+     - 0.576
+   * - difference
+     - 0.015
+
+The layout adds 0.015 % (absolute) of systematic error, far under the
+1 % that would point to a layout fault such as a lopsided source
+connection. The difference was not broken down further.
+
+6. Sign-off state
+=================
+
+The cells below pass the kit's DRC deck, LVS and extraction, and their
+rings pass the ring check, in ``make signoff``. A row of fingers is one
+generated device that holds several schematic devices.
+
+.. list-table:: Test cells
+   :header-rows: 1
+
+   * - Cell
+     - Area (um^2)
+     - Schematic devices
+     - Generated devices
+   * - switch
+     - 98.2
+     - 4
+     - 4
+   * - guard_ptap
+     - 53.6
+     - 1
+     - 1
+   * - guard_nwell
+     - 65.6
+     - 1
+     - 1
+   * - diffpair
+     - 316.9
+     - 3
+     - 1
+   * - mirror
+     - 431.9
+     - 6
+     - 4
+
+The pair and mirror rows were measured on the extracted cells (with wire
+resistance) by the same ``make signoff`` run. The figures are given in
+the following table.
+
+.. list-table:: Pair and mirror rows after extraction
+   :header-rows: 1
+
+   * - Row
+     - typical
+     - slow-hot
+     - fast-cold
+     - Limit
+   * - pair_offset (mV)
+     - 0.00227
+     - 0.00230
+     - 0.00224
+     - 0.5 max
+   * - mirror_error (%)
+     - 0.576
+     - 0.578
+     - 0.592
+     - 2 max
+
+The interdigitated PMOS pair (8 um / 1 um a side, n-well ring) and the
+NMOS mirror 1:3 of the README's example passed the kit's DRC deck and LVS
+in one ``signoff run --only drc,lvs`` on a scratch configuration, against
+SPICE netlists of their devices placed in build/netlist for that run.
+They are not signed off.
+
+The extracted pair's offset is negative at every corner (offset_signed_mv
+of -0.0023 mV), where the schematic's is nil, so the layout adds about
+2 uV. That is two hundred times under the row.
+
+Devices are placed by their cores, without the n-well that the PMOS
+generator draws 0.62 um past the diffusion, so the two PMOS share one well
+at the normal device gap. Every tap keeps 0.6 um from the core of the
+nearest device. At 0.5 um the kit's deck reports TGO.b, the 0.27 um space
+from the thick-oxide marker to Activ outside it.

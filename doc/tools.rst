@@ -583,7 +583,7 @@ two cells and then on signoff/primitives.toml.
        therefore compares the two views finger by finger.
      - new
      - ``signoff run build/scratch.toml --only lvs`` with the pair's
-       schematic netlist edited by hand in build/netlist
+       schematic netlist in build/netlist changed in place (dummy gate, dummy width)
    * - 8.3
      - A Metal1 strap over a row's gate pads, 0.30 um tall from the pads'
        lower edge, clears the source and drain strips below it by

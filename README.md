@@ -24,9 +24,9 @@ set-up on a fresh machine and run the work.
 | `make signoff` | Installs the Python packages, netlists the schematics, draws every layout in Magic and runs `signoff run` on every configuration in signoff/ |
 | `make test` | Installs the Python packages and runs the tests |
 | `make rings` | Draws the layouts and runs the project's guard-ring rule on every cell with a ring (also part of `make signoff`) |
-| `make study-switch` | Runs the switch's hand-estimate deck in plain ngspice (doc/primitives.rst, section 2.2) |
-| `make study-dummies` | After `make signoff`, runs the switch bench with and without the dummies (doc/primitives.rst, section 2.1) |
-| `make study-benches` | Runs the pair and mirror benches and the mirror's saturation window on the schematics at the three corners in plain ngspice (doc/primitives.rst, sections 5.1 and 6.1) |
+| `make study-switch` | Runs the switch's hand-estimate deck in plain ngspice (Layout primitives of sg13hv, section 2.2) |
+| `make study-dummies` | After `make signoff`, runs the switch bench with and without the dummies (Layout primitives of sg13hv, section 2.1) |
+| `make study-benches` | Runs the pair and mirror benches and the mirror's saturation window on the schematics at the three corners in plain ngspice (Layout primitives of sg13hv, sections 4.1 and 5.1) |
 | `make clean` | Removes build/, the venv included |
 
 The Python packages are installed into a virtual environment of the clone,
@@ -65,7 +65,7 @@ built. The limits and corners are locked copies in signoff/*.limits.toml.
 
 | Configuration | Cells | State |
 |---|---|---|
-| signoff/primitives.toml | switch, guard_ptap, guard_nwell | SIGNOFF OPEN: four primitive rows wait for their cells |
+| signoff/primitives.toml | switch, guard_ptap, guard_nwell, diffpair, mirror | SIGNOFF OPEN: the capacitor array's and the Ns cell's rows wait for their cells |
 | signoff/integrator.toml | ota, integrator, integrator_conv | not written yet (pending integrator:*) |
 | signoff/quantizer.toml | comparator, quantizer | not written yet (pending quantizer:*) |
 
@@ -84,20 +84,24 @@ project's own rows. Rows added to the locked list,
 
 The figures below come from `signoff run signoff/primitives.toml`, as
 written to build/signoff/primitives/spec/values.csv and report.json by the
-run in .ci/run on a clean clone. The switch is extracted with wire
-resistance.
+run in .ci/run on a clean clone. The switch, the pair and the mirror are
+extracted with wire resistance.
 
 | Figure | Typical | Slow-hot | Fast-cold | Limit |
 |---|---|---|---|---|
 | switch.ron_ohm | 3045 | 4287 | 2017 | 5000 max |
 | switch.feedthrough_pct | 0.0525 | 0.0525 | 0.0525 | 0.1 max (own row) |
 | switch.injection_mv | 0.137 | 0.093 | 0.211 | 0.25 max (own row) |
+| pair.offset_mv | 0.00227 | 0.00230 | 0.00224 | 0.5 max |
+| mirror.error_pct | 0.576 | 0.578 | 0.592 | 2 max |
 
 | Cell | Area (um^2) |
 |---|---|
 | switch | 98.2 |
 | guard_ptap | 53.6 |
 | guard_nwell | 65.6 |
+| diffpair | 316.9 |
+| mirror | 431.9 |
 
 ## Models and corners
 
@@ -146,6 +150,8 @@ from sg13hv import tcl
 from sg13hv.devices import mos
 from sg13hv.geometry import Rect
 from sg13hv.guard import guard_ring
+from sg13hv.mirror import cascoded_mirror
+from sg13hv.pair import pair
 from sg13hv.switch import switch
 
 # Switch, four fingers a side
@@ -159,10 +165,18 @@ print(tcl.build(wide, "build"))
 # Guard ring around a box
 ring = guard_ring("ptap", Rect(0, 0, 4000, 3000), name="ring_ptap")
 print(tcl.build(ring, "build"))
+
+# Interdigitated PMOS pair, 8 um / 1 um a side, and an NMOS mirror 1:3
+pair_p = pair("sg13_hv_pmos", 8.0, 1.0, 4, "interdigitated", guard="nwell", name="pair_p")
+print(tcl.build(pair_p, "build"))
+mirror_3 = cascoded_mirror("sg13_hv_nmos", 4.0, 2.0, 4.0, 1.0, 3, guard="ptap", name="mirror_3")
+print(tcl.build(mirror_3, "build"))
 ```
 
 Each dummy must have the model, finger width and length of its main
-device and half its fingers, or `switch` refuses it.
+device and half its fingers, or `switch` refuses it. `pair` takes each
+side's total width and finger count, and `cascoded_mirror` the reference
+devices' widths and a whole-number ratio up to 8.
 
 ## Tools and packages
 
@@ -178,7 +192,7 @@ doc/tools.rst.
 
 | Folder | Contents |
 |---|---|
-| sg13hv/ | Layout library: cell, Magic Tcl writer and runner, hv MOS wrappers, guard rings, switch |
+| sg13hv/ | Layout library: cell, Magic Tcl writer and runner, hv MOS wrappers, guard rings, switch, differential pair, cascoded mirror |
 | frontend/ | Sizing source, netlister, test cells and the layout build |
 | xschem/ | Symbols and schematics |
 | benches/ | ngspice benches that signoff runs |
