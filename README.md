@@ -52,7 +52,7 @@ CI runs `bash .ci/run`, which installs the system packages it uses (make,
 and python3-venv where `python3 -m venv` fails without it), runs `make
 test` and `make signoff`, and prints signoff/pending at the end. On a
 clean clone, with the venv made and its packages fetched from PyPI, one
-run took 57 s on the development machine (8 cores), against a limit of 60
+run took 72 s on the development machine (8 cores), against a limit of 60
 minutes.
 
 ## Sign-off
