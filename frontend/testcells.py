@@ -4,15 +4,14 @@
 from sg13hv import route
 from sg13hv.cell import Cell
 from sg13hv.devices import mos, split_width
-from sg13hv.geometry import Rect, bounding
-from sg13hv.guard import DEVICE_CLEARANCE, guard_ring
+from sg13hv.geometry import bounding
+from sg13hv.guard import DEVICE_CLEARANCE, RINGS, guard_ring
 from sg13hv.mirror import cascoded_mirror
+from sg13hv.pair import PORT_REACH
 from sg13hv.pair import pair as pair_primitive
 from sg13hv.switch import switch as switch_primitive
 
 from .sizing import sizes
-
-PORT_REACH = 1200
 
 
 def device(prefix, model, values=None):
@@ -47,13 +46,10 @@ def _guarded(name, kind, transistor, root):
 
     # Tracks out to the left, gate up over the ring
     for net, track in found.items():
-        left = outside.x0 - PORT_REACH
-        cell.paint("metal2", Rect(left, track.y0, track.x1, track.y1))
-        cell.port(net, "metal2", Rect(left, track.y0, left + route.WIRE_WIDTH, track.y1))
+        route.lead_out(cell, net, track, outside.x0 - PORT_REACH)
     top = outside.y1 + PORT_REACH
-    stub = route.vertical(cell, "metal2", gate.center_x, gate.y0, top)
-    cell.port("g", "metal2", Rect(stub.x0, top - route.WIRE_WIDTH, stub.x1, top))
-    net = "VSS" if kind == "ptap" else "VDD"
+    route.lead_up(cell, "g", gate, top)
+    net = RINGS[kind]["net"]
     pin = cell.pins[f"ring_{net}"]
     cell.port(net, pin.layer, pin.rect)
     return cell

@@ -5,9 +5,9 @@ from . import route
 from .cell import Cell
 from .devices import mos, probe, split_width
 from .geometry import Rect, bounding
-from .guard import DEVICE_CLEARANCE, RING_WIDTH, guard_ring
+from .guard import DEVICE_CLEARANCE, RING_WIDTH, RINGS, guard_ring
 from .kit import KIT
-from .pair import PORT_REACH, UNIT_FINGERS, check_guard, row_nets, tie_dummies
+from .pair import GUARDS, PORT_REACH, UNIT_FINGERS, check_guard, row_nets, tie_dummies
 
 MAX_RATIO = 8
 
@@ -53,7 +53,6 @@ SIDE_GAP = 600
 # Nets of the reference (a) and output (b) sides
 MIRROR_DRAINS = {"a": "mr", "b": "mo"}
 CASCODE_NETS = {"a": ("mr", "ref"), "b": ("mo", "out")}
-SUPPLIES = {"sg13_hv_nmos": "VSS", "sg13_hv_pmos": "VDD"}
 
 
 def groups(order):
@@ -73,11 +72,6 @@ def _cascode_nets(side, count, first, last):
     for _ in range(count):
         nets += [drain, source]
     return ([source] if first else []) + nets + ([source] if last else [])
-
-
-def _strap(cell, first, last):
-    """Metal1 strap over a row's gate pads from FIRST to LAST."""
-    return cell.paint("metal1", Rect(first.x0, first.y0, last.x1, first.y0 + route.VIA_PAD))
 
 
 def _grid(value):
@@ -100,8 +94,8 @@ def cascoded_mirror(model, w, l, cascode_w, cascode_l, ratio, guard=None, name="
     check_guard(model, guard)
     order = pattern(ratio)
     units = reference_units(ratio)
-    supply = SUPPLIES[model]
     mirror_unit = mos(model, split_width(w / units, UNIT_FINGERS), l, UNIT_FINGERS * len(order) + 2, kit)
+    supply = RINGS[GUARDS[model]]["net"]
     runs = groups(order)
     cascodes = []
     for index, (side, count) in enumerate(runs):
@@ -116,7 +110,7 @@ def cascoded_mirror(model, w, l, cascode_w, cascode_l, ratio, guard=None, name="
     row = cell.place(mirror_unit, _grid(-width // 2), 0, root)
     tie_dummies(cell, row)
     pads = row.gate_pads
-    gate = _strap(cell, pads[1], pads[-2])
+    gate = route.pad_strap(cell, pads[1], pads[-2])
 
     # Cascode row above the tracks between the rows
     # From the cascode row down: out, mo, mr, ref. ref is nearest the
@@ -133,7 +127,7 @@ def cascoded_mirror(model, w, l, cascode_w, cascode_l, ratio, guard=None, name="
         x += device_width + DEVICE_GAP
     route.tie_gate(cell, placed[0], 0, 0)
     route.tie_gate(cell, placed[-1], len(placed[-1].gate_pads) - 1, len(placed[-1].strips) - 1)
-    casc = _strap(cell, placed[0].gate_pads[1], placed[-1].gate_pads[-2])
+    casc = route.pad_strap(cell, placed[0].gate_pads[1], placed[-1].gate_pads[-2])
 
     # Tracks
     cores = [row.core] + [device.core for device in placed]
@@ -184,17 +178,12 @@ def cascoded_mirror(model, w, l, cascode_w, cascode_l, ratio, guard=None, name="
     # Ports
     left = outside.x0 - PORT_REACH
     for net in ("ref", "out"):
-        track = upper[net]
-        cell.paint("metal2", Rect(left, track.y0, track.x0, track.y1))
-        cell.port(net, "metal2", Rect(left, track.y0, left + route.WIRE_WIDTH, track.y1))
+        route.lead_out(cell, net, upper[net], left)
     top = outside.y1 + PORT_REACH
-    stub = route.vertical(cell, "metal2", pad.center_x, pad.y0, top)
-    cell.port("casc", "metal2", Rect(stub.x0, top - route.WIRE_WIDTH, stub.x1, top))
+    route.lead_up(cell, "casc", pad, top)
     if guard is not None:
         pin = cell.pins[f"ring_{supply}"]
         cell.port(supply, pin.layer, pin.rect)
     else:
-        track = lower[supply]
-        cell.paint("metal2", Rect(left, track.y0, track.x0, track.y1))
-        cell.port(supply, "metal2", Rect(left, track.y0, left + route.WIRE_WIDTH, track.y1))
+        route.lead_out(cell, supply, lower[supply], left)
     return cell

@@ -5,7 +5,7 @@ from . import route
 from .cell import Cell
 from .devices import DeviceError, mos, split_width
 from .geometry import Rect, bounding
-from .guard import DEVICE_CLEARANCE, guard_ring
+from .guard import DEVICE_CLEARANCE, RINGS, guard_ring
 from .kit import KIT
 
 # A unit is two fingers around one drain strip, with sources on both sides
@@ -48,8 +48,8 @@ def pattern(name, fingers):
 # Layout
 # ==================================================================
 
-# Ring that may guard each device type, and the net it ties
-GUARDS = {"sg13_hv_nmos": ("ptap", "VSS"), "sg13_hv_pmos": ("nwell", "VDD")}
+# Ring that may guard each device type
+GUARDS = {"sg13_hv_nmos": "ptap", "sg13_hv_pmos": "nwell"}
 
 PORT_REACH = 1200
 
@@ -60,10 +60,10 @@ def check_guard(model, guard):
         return None
     if model not in GUARDS:
         raise DeviceError(f"unknown device model {model!r}; known: {', '.join(sorted(GUARDS))}")
-    kind, net = GUARDS[model]
+    kind = GUARDS[model]
     if guard != kind:
         raise ValueError(f"a {guard} guard ring cannot guard {model}; it takes a {kind} ring")
-    return net
+    return RINGS[kind]["net"]
 
 
 def row_nets(order, source="s", drains=None):
@@ -108,7 +108,7 @@ def pair(model, w, l, fingers, pattern_name="centroid", guard=None, name="diffpa
     joins = []
     for index, side in enumerate(order):
         first, second = pads[1 + UNIT_FINGERS * index], pads[UNIT_FINGERS * (index + 1)]
-        join = cell.paint("metal1", Rect(first.x0, first.y0, second.x1, first.y0 + route.VIA_PAD))
+        join = route.pad_strap(cell, first, second)
         joins.append((side, join, strips[UNIT_FINGERS * (index + 1)].center_x))
 
     # Gate tracks above the row, ga nearest
@@ -142,9 +142,7 @@ def pair(model, w, l, fingers, pattern_name="centroid", guard=None, name="diffpa
     # Ports on the left, out past the ring
     left = outside.x0 - PORT_REACH
     for net in ("ga", "gb", "da", "db", "s"):
-        track = tracks[net]
-        cell.paint("metal2", Rect(left, track.y0, track.x0, track.y1))
-        cell.port(net, "metal2", Rect(left, track.y0, left + route.WIRE_WIDTH, track.y1))
+        route.lead_out(cell, net, tracks[net], left)
     if body is not None:
         pin = cell.pins[f"ring_{body}"]
         cell.port(body, pin.layer, pin.rect)

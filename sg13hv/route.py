@@ -10,12 +10,14 @@ TRACK_PITCH = 2 * VIA_PAD
 WIRE_WIDTH = VIA_PAD
 
 
+def pad_strap(cell, first, last):
+    """Metal1 strap over a row of gate pads from FIRST to LAST; returns it."""
+    return cell.paint("metal1", Rect(first.x0, first.y0, last.x1, first.y0 + VIA_PAD))
+
+
 def gate_strap(cell, placed):
     """Join the gate pads of one device on metal1; returns the strap."""
-    pads = placed.gate_pads
-    strap = Rect(pads[0].x0, pads[0].y0, pads[-1].x1, pads[0].y0 + VIA_PAD)
-    cell.paint("metal1", strap)
-    return strap
+    return pad_strap(cell, placed.gate_pads[0], placed.gate_pads[-1])
 
 
 def gate_via(cell, strap, x=None):
@@ -47,10 +49,7 @@ def tracks(cell, rows, order, top, x0, x1, above=()):
     its own track and lands there with a via. Strips of the nets in ABOVE
     leave upwards and are left to upper_track.
     """
-    found = {}
-    for index, net in enumerate(order):
-        y1 = top - index * TRACK_PITCH
-        found[net] = cell.paint("metal2", Rect(x0, y1 - TRACK_HEIGHT, x1, y1))
+    found = dict(_track_stack(cell, order, top, x0, x1))
     for strip, net in _strips(rows, x0, x1):
         if net in above:
             continue
@@ -90,6 +89,26 @@ def horizontal(cell, layer, y, x0, x1, width=WIRE_WIDTH):
     return cell.paint(layer, Rect(low, y - width // 2, high, y - width // 2 + width))
 
 
+def lead_out(cell, net, track, left):
+    """Extend TRACK on metal2 to x = LEFT and make port NET at its end."""
+    cell.paint("metal2", Rect(left, track.y0, track.x0, track.y1))
+    return cell.port(net, "metal2", Rect(left, track.y0, left + WIRE_WIDTH, track.y1))
+
+
+def lead_up(cell, net, pad, top):
+    """A metal2 stub from via PAD up to y = TOP with port NET at its end."""
+    stub = vertical(cell, "metal2", pad.center_x, pad.y0, top)
+    return cell.port(net, "metal2", Rect(stub.x0, top - WIRE_WIDTH, stub.x1, top))
+
+
+def _track_stack(cell, order, top, x0, x1):
+    """Metal2 tracks of ORDER going down from TOP, as (net, track) pairs."""
+    found = []
+    for index, net in enumerate(order):
+        y1 = top - index * TRACK_PITCH
+        found.append((net, cell.paint("metal2", Rect(x0, y1 - TRACK_HEIGHT, x1, y1))))
+    return found
+
 
 def bus(cell, rows, order, top, x0, x1):
     """Metal2 tracks below a row, each strip running on metal1 past all of them.
@@ -99,10 +118,7 @@ def bus(cell, rows, order, top, x0, x1):
     a via on every track of its net, so every strip has the same length and
     crosses the same tracks. Returns (net, track) pairs in ORDER.
     """
-    found = []
-    for index, net in enumerate(order):
-        y1 = top - index * TRACK_PITCH
-        found.append((net, cell.paint("metal2", Rect(x0, y1 - TRACK_HEIGHT, x1, y1))))
+    found = _track_stack(cell, order, top, x0, x1)
     bottom = found[-1][1].y0
     for strip, net in _strips(rows, x0, x1):
         own = [track for name, track in found if name == net]

@@ -1,38 +1,23 @@
 # ------------------------------------------------------------------
 # primitive_benches.py   pair and mirror benches on the schematics
 # ------------------------------------------------------------------
-import os
 import re
 import shutil
 import subprocess
 import sys
-import time
 from pathlib import Path
+
+from ngspice_run import StudyError, run
 
 ROOT    = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "netlist"
 STUDY   = ROOT / "build" / "study" / "primitive_benches"
-TIMEOUT = 600
 
 CORNERS = {
     "typical":   ("tt", 27),
     "slow_hot":  ("ss", 85),
     "fast_cold": ("ff", -40),
 }
-
-FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
-ERROR  = re.compile(r"\berror\b|\baborted\b", re.I)
-
-
-class StudyError(RuntimeError):
-    pass
-
-
-def spiceinit():
-    kit = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not kit.is_file():
-        raise StudyError(f"no kit start-up file {kit}")
-    return kit.read_text() + "set num_threads=1\n"
 
 
 def simulate(name, deck, cells, corner, figures, parameters=""):
@@ -42,7 +27,6 @@ def simulate(name, deck, cells, corner, figures, parameters=""):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(spiceinit())
     (folder / "cells.spice").write_text(cells)
 
     # Header lines as signoff writes them, then the deck less its title
@@ -53,22 +37,7 @@ def simulate(name, deck, cells, corner, figures, parameters=""):
               f".param vdd=3.3 {parameters}".rstrip(),
               ".include cells.spice"]
     (folder / "run.sp").write_text("\n".join(header) + "\n" + body)
-
-    start = time.monotonic()
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, PDK="ihp-sg13g2"), timeout=TIMEOUT)
-    seconds = time.monotonic() - start
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-
-    errors = [line.strip() for line in log.splitlines() if ERROR.search(line)]
-    if result.returncode != 0 or errors:
-        raise StudyError(f"ngspice failed in {folder}: {errors[0] if errors else result.returncode}")
-    values = {key: float(value) for key, value in FIGURE.findall(result.stdout)}
-    missing = [figure for figure in figures if figure not in values]
-    if missing:
-        raise StudyError(f"{folder}: no {', '.join(missing)}")
-    return values, seconds
+    return run(folder, figures)
 
 
 def netlist_text(cell):

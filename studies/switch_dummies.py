@@ -1,12 +1,12 @@
 # ------------------------------------------------------------------
 # switch_dummies.py   switch hold step with and without its dummies
 # ------------------------------------------------------------------
-import os
-import re
 import shutil
 import subprocess
 import sys
 from pathlib import Path
+
+from ngspice_run import StudyError, run
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/primitives.toml"
@@ -14,10 +14,6 @@ RUNS = ROOT / "build" / "signoff" / "primitives.sim.switch" / "spec" / "switch"
 STUDY = ROOT / "build" / "study" / "switch_dummies"
 CORNERS = ("typical", "slow_hot", "fast_cold")
 FIGURES = ("injection_mv", "feedthrough_pct", "ron_ohm")
-
-
-class StudyError(RuntimeError):
-    pass
 
 
 def net(node):
@@ -41,18 +37,8 @@ def without_dummies(text):
 
 
 def simulate(folder):
-    spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    (folder / ".spiceinit").write_text(spiceinit.read_text() + "set num_threads=1\n")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, PDK="ihp-sg13g2"), timeout=600)
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^Error", result.stdout + result.stderr, re.M):
-        raise StudyError(f"ngspice failed in {folder}")
-    values = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
-    missing = [name for name in FIGURES if name not in values]
-    if missing:
-        raise StudyError(f"{folder}: no {', '.join(missing)}")
-    return {name: float(values[name]) for name in FIGURES}
+    values, _ = run(folder, FIGURES)
+    return values
 
 
 def main():

@@ -108,6 +108,8 @@ def test_mirror_refuses_a_bad_ratio_before_drawing():
         cascoded_mirror("sg13_hv_nmos", 4.0, 2.0, 4.0, 1.0, 2.5)
     with pytest.raises(ValueError, match="cannot guard"):
         cascoded_mirror("sg13_hv_pmos", 4.0, 2.0, 4.0, 1.0, 4, guard="ptap")
+    with pytest.raises(DeviceError, match="unknown device model"):
+        cascoded_mirror("nokit_nmos", 4.0, 2.0, 4.0, 1.0, 4)
 
 
 # Drawn cells
