@@ -13,6 +13,8 @@ import argparse
 import sys
 from pathlib import Path
 
+from sg13hv.caparray import dummy_units
+from sg13hv.mim import side_for
 from sg13hv.mirror import reference_units
 from sg13hv.pair import UNIT_FINGERS
 
@@ -60,6 +62,26 @@ MIRROR = {
 }
 
 
+# Unit-capacitor array test cell: one side of the integrator
+# Two 0.5 pF sampling capacitors and the 1 pF integration capacitor, from
+# 0.125 pF units. The unit side holds 125 fF at cap_typ with the model's
+# perimeter term.
+CAP_ARRAY = {
+    "cap_unit_w":     side_for(125.0),
+    "cap_cs1_units":  4,
+    "cap_cs2_units":  4,
+    "cap_ci_units":   8,
+}
+
+# Series-parallel Ns cell test cell: Ns = 2 units of 0.5 pF
+NS_CAP = {
+    "ns_order":   2,
+    "ns_unit_w":  side_for(500.0),
+}
+
+ARRAY_CAPACITORS = ("cs1", "cs2", "ci")
+
+
 def _with_dummies(sizes):
     result = dict(sizes)
     for kind in ("nmos", "pmos"):
@@ -99,6 +121,18 @@ def _mirror(sizes):
     return result
 
 
+def array_capacitors(sizes=None):
+    """Capacitors of the array test cell as (name, units) pairs."""
+    sizes = sizes or CAP_ARRAY
+    return [(name, sizes[f"cap_{name}_units"]) for name in ARRAY_CAPACITORS]
+
+
+def _array(sizes):
+    result = dict(sizes)
+    result["cap_dummy_units"] = dummy_units(array_capacitors(sizes))
+    return result
+
+
 def sizes():
     """Every size of the project, by name."""
     result = {}
@@ -106,6 +140,8 @@ def sizes():
     result.update(GUARD)
     result.update(_pair(PAIR))
     result.update(_mirror(MIRROR))
+    result.update(_array(CAP_ARRAY))
+    result.update(NS_CAP)
     return result
 
 

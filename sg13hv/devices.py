@@ -30,6 +30,10 @@ SIZE_GRID        = 10
 GENERATOR_OPTIONS = "topc 1 botc 0 guard 0 viasrc 0 viadrn 0 viagate 0 m 1"
 
 
+# Magic's lambda on this kit, in nanometres
+LAMBDA = 10
+
+
 class DeviceError(ValueError):
     pass
 
@@ -116,6 +120,12 @@ class Mos:
         return (f"w {self.finger_width / 1000:.3f} l {self.length / 1000:.3f} "
                 f"nf {self.fingers} {GENERATOR_OPTIONS}")
 
+    def key(self):
+        return f"{self.model}_{self.finger_width}_{self.length}_{self.fingers}"
+
+    def describe(self, layers, bbox_size=None):
+        return describe(layers, self.model, bbox_size)
+
 
 def mos(model, w, l, fingers, kit=KIT):
     """One device with w, the width of one finger, and l in um."""
@@ -150,12 +160,17 @@ class Layout:
 def read_mag(path):
     """Rectangles by layer from a .mag file, in nanometres."""
     text = Path(path).read_text()
+    if not text.startswith("magic\n"):
+        raise DeviceError(f"{path} is not a Magic layout")
+
+    # A file without a magscale line is in Magic's default of one lambda
+    # (10 nm), as the kit's cap generator writes them
     scale = re.search(r"^magscale (\d+) (\d+)$", text, re.M)
-    if not scale:
-        raise DeviceError(f"{path} has no magscale line")
-    unit = 10 * int(scale.group(1)) / int(scale.group(2))
-    if unit != GRID:
+    numerator, denominator = (int(scale.group(1)), int(scale.group(2))) if scale else (1, 1)
+    unit = LAMBDA * numerator / denominator
+    if unit not in (GRID, LAMBDA):
         raise DeviceError(f"{path}: unexpected Magic unit of {unit} nm")
+    unit = int(unit)
     layers = {}
     layer = None
     for line in text.splitlines():
@@ -167,7 +182,7 @@ def read_mag(path):
             parts = line.split()
             if len(parts) != 5:
                 raise DeviceError(f"{path}: cannot read {line!r}")
-            x0, y0, x1, y1 = (int(value) * GRID for value in parts[1:])
+            x0, y0, x1, y1 = (int(value) * unit for value in parts[1:])
             layers.setdefault(layer, []).append(Rect(x0, y0, x1, y1))
     return layers
 
@@ -206,7 +221,7 @@ def probe(device, root="build/probe"):
     """Generate DEVICE once in Magic and read its shapes back."""
     if device in _probed:
         return _probed[device]
-    name = f"{device.model}_{device.finger_width}_{device.length}_{device.fingers}"
+    name = device.key()
     folder = magic.run_folder(root, name)
     body = (
         "drc off\n"
@@ -226,7 +241,7 @@ def probe(device, root="build/probe"):
     mag = folder / f"{found['CELL'].strip()}.mag"
     if not mag.is_file():
         raise DeviceError(f"Magic wrote no {mag}")
-    layout = describe(read_mag(mag), device.model, (x1 - x0, y1 - y0))
+    layout = device.describe(read_mag(mag), (x1 - x0, y1 - y0))
     _probed[device] = layout
     return layout
 
@@ -249,6 +264,10 @@ class Placed:
 
     def _move(self, rect):
         return rect.moved(self.dx, self.dy)
+
+    def moved(self, rect):
+        """RECT of the device's own coordinates in cell coordinates."""
+        return self._move(rect)
 
     @property
     def bbox(self):

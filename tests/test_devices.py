@@ -8,6 +8,7 @@ import pytest
 from sg13hv.devices import (MAX_FINGER_WIDTH, MAX_FINGERS, MAX_LENGTH, DeviceError, Mos, describe, mos,
                             probe, read_mag, split_width)
 from sg13hv.kit import KitError
+from sg13hv.geometry import Rect
 
 INF = float("inf")
 NAN = float("nan")
@@ -198,10 +199,17 @@ def test_probe_finds_every_strip_and_gate(model, w, l, fingers, tmp_path):
     assert all(strip.y0 >= layout.bbox.y0 for strip in layout.strips)
 
 
-def test_mag_without_scale_fails(tmp_path):
+# The kit's cap generator writes no magscale line, so its units are lambda (10 nm)
+def test_mag_without_scale_is_in_lambda(tmp_path):
+    path = tmp_path / "cap.mag"
+    path.write_text("magic\ntech ihp-sg13g2\n<< metal5 >>\nrect -514 -514 514 514\n")
+    assert read_mag(path)["metal5"] == [Rect(-5140, -5140, 5140, 5140)]
+
+
+def test_file_that_is_not_magic_fails(tmp_path):
     path = tmp_path / "broken.mag"
-    path.write_text("magic\ntech ihp-sg13g2\n<< metal1 >>\nrect 0 0 10 10\n")
-    with pytest.raises(DeviceError, match="magscale"):
+    path.write_text("tech ihp-sg13g2\nmagscale 1 2\n<< metal1 >>\nrect 0 0 10 10\n")
+    with pytest.raises(DeviceError, match="not a Magic layout"):
         read_mag(path)
 
 
