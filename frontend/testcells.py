@@ -6,12 +6,15 @@ from sg13hv.cell import Cell
 from sg13hv.devices import mos, split_width
 from sg13hv.geometry import bounding
 from sg13hv.guard import DEVICE_CLEARANCE, RINGS, guard_ring
+from sg13hv.caparray import cap_array as cap_array_primitive
+from sg13hv.mim import mim
 from sg13hv.mirror import cascoded_mirror
+from sg13hv.nscell import ns_cell
 from sg13hv.pair import PORT_REACH
 from sg13hv.pair import pair as pair_primitive
 from sg13hv.switch import switch as switch_primitive
 
-from .sizing import sizes
+from .sizing import array_capacitors, sizes
 
 
 def device(prefix, model, values=None):
@@ -76,10 +79,24 @@ def mirror(values=None, root="build/probe"):
                            root=root)
 
 
+def cap_array(values=None, root="build/probe"):
+    values = values or sizes()
+    return cap_array_primitive(mim(values["cap_unit_w"]), array_capacitors(values), name="cap_array",
+                               root=root)
+
+
+def ns_cap(values=None, root="build/probe"):
+    values = values or sizes()
+    return ns_cell(values["ns_order"], mim(values["ns_unit_w"]), switch(values, root), name="ns_cap",
+                   root=root)
+
+
 CELLS = {
     "switch": switch,
     "guard_ptap": guard_ptap,
     "guard_nwell": guard_nwell,
     "diffpair": diffpair,
     "mirror": mirror,
+    "cap_array": cap_array,
+    "ns_cap": ns_cap,
 }

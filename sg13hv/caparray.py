@@ -1,9 +1,15 @@
 # ------------------------------------------------------------------
 # caparray.py   common-centroid MIM unit array with dummy ring
 # ------------------------------------------------------------------
+import math
 import re
 
+from .cell import VIA_LAYERS, Cell
 from .devices import DeviceError
+from .geometry import Rect, centered
+from .guard import RING_WIDTH, guard_ring
+from .kit import KIT
+from .mim import SIDE_GRID, Mim, min_pitch
 
 DUMMY = "."
 NAME = re.compile(r"[a-z][a-z0-9]*")
@@ -157,3 +163,209 @@ def centroid(layout, name):
 def dummy_units(capacitors):
     """Dummy units of the array of CAPACITORS, ring and inner spares."""
     return sum(line.count(DUMMY) for line in ringed(placement(capacitors)))
+
+
+# ==================================================================
+# Layout
+# ==================================================================
+
+# Deck rules in nanometres
+TM1_A = 1640        # TopMetal1 width
+TM1_B = 1640        # TopMetal1 space
+TM2_A = 2000        # TopMetal2 width
+TM2_B = 2000        # TopMetal2 space
+M4_E = 240          # Metal4 space beside a line over 0.39 um
+
+# Lines and contacts
+TOP_VIA = 1900      # TopVia2 contact, one cut
+TOP_LINE = TM2_A
+BOTTOM_VIA = 620    # Via4 contact, two by two cuts
+BOTTOM_LINE = BOTTOM_VIA
+BOTTOM_PITCH = BOTTOM_LINE + M4_E
+SIDE_VIA = 620      # Via3 contact of the bottom side lines
+SIDE_SPACE = 400
+END_CAP = 100       # line beyond the last via, over the 50 nm of V3.c1 and M4.c1
+TIE_PAD = 400       # stacked pads of the dummy tie, over the 0.144 um^2 of Mx.d
+RING_CLEARANCE = 1000
+
+# The generator's contact to the top plate lies this far inside the MIM
+# on every side, and TopMetal1 covers exactly the contact
+TOP_INSET = 200
+
+
+def _offsets(count, pitch):
+    """Centres of COUNT lines at PITCH around zero."""
+    return [(2 * index - (count - 1)) * pitch // 2 for index in range(count)]
+
+
+def _nanometres(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ArrayError(f"{what} {value!r} is not a number of micrometres")
+    return round(value * 1000)
+
+
+def pitches(unit, lines, pitch=None):
+    """Column and row pitch in nm of an array whose rows carry LINES lines.
+
+    PITCH (um) asks for a wider column pitch than M5.f needs. The row
+    pitch also fits the TopMetal2 lines over each row and the TopVia2
+    of the outermost line, whose pad may stand out of the unit's
+    TopMetal1 by less than TM1.b leaves to the next row.
+    """
+    if not isinstance(unit, Mim):
+        raise ArrayError(f"unit {unit!r} is not a MIM unit")
+    least = min_pitch(unit)
+    across = least if pitch is None else _nanometres(pitch, "pitch")
+    if across < least:
+        raise ArrayError(f"pitch {across / 1000:g} um is under the {least / 1000:g} um that M5.f leaves "
+                         f"between the bottom plates (each overhangs its MIM by 0.6 um)")
+    half = unit.side // 2 - TOP_INSET
+    outer = max(abs(offset) for offset in _offsets(lines, TOP_LINE + TM2_B)) + TOP_VIA // 2
+    down = max(across, 2 * max(half, outer) + TM1_B, lines * (TOP_LINE + TM2_B))
+    return across, -(-down // SIDE_GRID) * SIDE_GRID
+
+
+def cap_array(unit, capacitors, pitch=None, name="cap_array", kit=KIT, root="build/probe"):
+    """Unit capacitors in common centroid inside a ring of dummy units.
+
+    Every active row carries one TopMetal2 line and one Metal4 line per
+    capacitor. A unit's top plate rises through TopVia2 to the line of
+    its capacitor, and its bottom plate drops through Via4 to its Metal4
+    line, so every unit is joined by the same via and line pieces. The
+    top lines end on TopMetal1 side lines left of the array and the
+    bottom lines on Metal3 side lines to its right. The dummy ring is
+    joined on TopMetal1 and Metal5, tied to a p-tap ring, and both
+    plates of every dummy are on VSS.
+
+    Ports: NAME_top (TopMetal1) and NAME_bot (Metal3) of every capacitor,
+    and VSS. NAME_bot is the Metal5 bottom plate, which faces the
+    substrate with about 1 % of the unit's capacitance, so it belongs on
+    the low-impedance node; NAME_top is the top plate (PLUS of cap_cmim).
+    """
+    capacitors = check_capacitors(capacitors)
+    grid_layout = ringed(placement(capacitors))
+    rows, columns = len(grid_layout), len(grid_layout[0])
+
+    # Nets of the lines; inner dummies take a line of their own
+    nets = [name for name, _ in capacitors]
+    if any(DUMMY in line[1:-1] for line in grid_layout[1:-1]):
+        nets.append(DUMMY)
+    across, down = pitches(unit, len(nets), pitch)
+    cell = Cell(name, kit)
+
+    # Units, row 0 at the top
+    def centre(row, column):
+        return column * across, (rows - 1 - row) * down
+
+    for row in range(rows):
+        for column in range(columns):
+            x, y = centre(row, column)
+            placed = cell.place(unit, x - unit.plate // 2, y - unit.plate // 2, root)
+            plate = placed.moved(placed.layout.plate)
+            top = placed.moved(placed.layout.top)
+            if (plate.width, plate.center_x, plate.center_y) != (unit.plate, x, y):
+                raise ArrayError(f"generated unit's bottom plate {plate} is not the {unit.plate} nm "
+                                 f"square centred at ({x}, {y})")
+            if top.height != unit.side - 2 * TOP_INSET:
+                raise ArrayError(f"generated unit's top contact is {top.height} nm, "
+                                 f"not {unit.side - 2 * TOP_INSET} nm")
+    half = unit.side // 2 - TOP_INSET
+
+    # The Metal4 lines are spread over the row, because at the least
+    # space their sidewalls couple the bottom plates by tens of fF
+    top_offsets = _offsets(len(nets), TOP_LINE + TM2_B)
+    spread = (down - BOTTOM_LINE) // len(nets) // SIDE_GRID * SIDE_GRID
+    bottom_offsets = _offsets(len(nets), max(BOTTOM_PITCH, spread))
+
+    active = range(1, rows - 1)
+    top_row = centre(1, 0)[1]
+    bottom_row = centre(rows - 2, 0)[1]
+    first = centre(0, 1)[0]
+    last = centre(0, columns - 2)[0]
+    right = centre(0, columns - 1)[0] + unit.plate // 2
+
+    # Top plates: TopMetal2 lines, TopMetal1 side lines on the left
+    top_sides = [-half - TM1_B - TOP_VIA // 2 - index * (TOP_VIA + TM1_B) for index in range(len(nets))]
+    top_span = (bottom_row + top_offsets[0] - TOP_LINE // 2, top_row + top_offsets[-1] + TOP_LINE // 2)
+    top_ports = {}
+    for index, net in enumerate(nets):
+        if net == DUMMY:
+            continue
+        x = top_sides[index]
+        side = cell.paint("metal6", Rect(x - TOP_VIA // 2, top_span[0], x + TOP_VIA // 2, top_span[1]))
+        top_ports[net] = Rect(side.x0, side.y0, side.x1, side.y0 + TOP_VIA)
+    for row in active:
+        y_row = centre(row, 0)[1]
+        for index, net in enumerate(nets):
+            y = y_row + top_offsets[(index + row) % len(nets)]
+            start = 0 if net == DUMMY else top_sides[index]
+            cell.paint("metal7", Rect(start - TOP_LINE // 2, y - TOP_LINE // 2, last + across // 2, y + TOP_LINE // 2))
+            cell.via("via6", start, y)
+            for column in range(1, columns - 1):
+                if grid_layout[row][column] == net:
+                    cell.via("via6", centre(row, column)[0], y)
+
+    # Bottom plates: Metal4 lines, Metal3 side lines on the right
+    bottom_sides = [right + SIDE_SPACE + SIDE_VIA // 2 + index * (SIDE_VIA + SIDE_SPACE)
+                    for index in range(len(nets))]
+    bottom_span = (bottom_row + bottom_offsets[0] - BOTTOM_LINE // 2 - END_CAP,
+                   top_row + bottom_offsets[-1] + BOTTOM_LINE // 2 + END_CAP)
+    bottom_ports = {}
+    for index, net in enumerate(nets):
+        if net == DUMMY:
+            continue
+        x = bottom_sides[index]
+        side = cell.paint("metal3", Rect(x - SIDE_VIA // 2, bottom_span[0], x + SIDE_VIA // 2, bottom_span[1]))
+        bottom_ports[net] = Rect(side.x0, side.y0, side.x1, side.y0 + SIDE_VIA)
+    for row in active:
+        y_row = centre(row, 0)[1]
+        for index, net in enumerate(nets):
+            y = y_row + bottom_offsets[(index + row) % len(nets)]
+            if net == DUMMY:
+                start, end = 0, last + across // 2
+                cell.via("via4", 0, y, size=BOTTOM_VIA)
+            else:
+                start, end = first - across // 2, bottom_sides[index] + SIDE_VIA // 2 + END_CAP
+                cell.via("via3", bottom_sides[index], y, size=SIDE_VIA)
+            cell.paint("metal4", Rect(start - BOTTOM_LINE // 2 if net == DUMMY else start,
+                                      y - BOTTOM_LINE // 2, end, y + BOTTOM_LINE // 2))
+            for column in range(1, columns - 1):
+                if grid_layout[row][column] == net:
+                    cell.via("via4", centre(row, column)[0], y, size=BOTTOM_VIA)
+
+    # Dummy ring joined on TopMetal1 and Metal5, with a TopVia1 in each joint
+    ring = {(row, column) for row in range(rows) for column in range(columns)
+            if row in (0, rows - 1) or column in (0, columns - 1)}
+    for row, column in sorted(ring):
+        x, y = centre(row, column)
+        if (row, column + 1) in ring and row in (0, rows - 1):
+            x2 = centre(row, column + 1)[0]
+            cell.paint("metal6", Rect(x + half, y - TOP_VIA // 2, x2 - half, y + TOP_VIA // 2))
+            cell.paint("metal5", Rect(x + unit.plate // 2, y - TOP_VIA // 2, x2 - unit.plate // 2, y + TOP_VIA // 2))
+            cell.via("via5", (x + x2) // 2, y)
+        if (row + 1, column) in ring and column in (0, columns - 1):
+            y2 = centre(row + 1, column)[1]
+            cell.paint("metal6", Rect(x - TOP_VIA // 2, y2 + half, x + TOP_VIA // 2, y - half))
+            cell.paint("metal5", Rect(x - TOP_VIA // 2, y2 + unit.plate // 2, x + TOP_VIA // 2, y - unit.plate // 2))
+            cell.via("via5", x, (y + y2) // 2)
+
+    # p-tap ring, tied to the dummies under the lower left unit
+    inner_edge = cell.bbox().grown(RING_CLEARANCE)
+    guard = guard_ring("ptap", inner_edge, kit=kit)
+    cell.add(guard, prefix="ring_")
+    x, y = centre(rows - 1, 0)
+    x -= unit.plate // 2 - TIE_PAD
+    y -= unit.plate // 2 - TIE_PAD
+    for via in ("via4", "via3", "via2", "via1"):
+        cell.via(via, x, y, size=None)
+        for layer in VIA_LAYERS[via]:
+            cell.paint(layer, centered(x, y, TIE_PAD, TIE_PAD))
+    cell.paint("metal1", Rect(x - TIE_PAD // 2, inner_edge.y0 - RING_WIDTH, x + TIE_PAD // 2, y))
+
+    # Ports
+    for net, _ in capacitors:
+        cell.port(f"{net}_top", "metal6", top_ports[net])
+        cell.port(f"{net}_bot", "metal3", bottom_ports[net])
+    pin = cell.pins["ring_VSS"]
+    cell.port("VSS", pin.layer, pin.rect)
+    return cell

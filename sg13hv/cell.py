@@ -10,10 +10,25 @@ from .kit import KIT, VIA_PAD, VIA_SIZE, check_kit
 
 PAINT_LAYERS = {
     "nwell", "psd", "nsd", "psc", "nsc",
-    "metal1", "via1", "metal2", "via2", "metal3",
+    "metal1", "via1", "metal2", "via2", "metal3", "via3", "metal4", "via4", "metal5",
+    "via5", "metal6", "via6", "metal7",
 }
-PORT_LAYERS = {"metal1", "metal2", "metal3"}
-VIA_LAYERS = {"via1": ("metal1", "metal2"), "via2": ("metal2", "metal3")}
+PORT_LAYERS = {"metal1", "metal2", "metal3", "metal4", "metal5", "metal6", "metal7"}
+
+# Each via with its metals, the contact that Magic cuts and the pads on
+# the lower and upper metal. Metal6 and Metal7 are TopMetal1 and 2; a
+# TopVia1 contact of 0.62 um holds one 0.42 um cut (TV1.a, TV1.c), and a
+# TopVia2 contact of 1.9 um one 0.9 um cut (TV2.a, TV2.c), and TopMetal1
+# is at least 1.64 um wide (TM1.a) and TopMetal2 2 um (TM2.a).
+VIAS = {
+    "via1": ("metal1", "metal2", VIA_SIZE, VIA_PAD, VIA_PAD),
+    "via2": ("metal2", "metal3", VIA_SIZE, VIA_PAD, VIA_PAD),
+    "via3": ("metal3", "metal4", VIA_SIZE, VIA_PAD, VIA_PAD),
+    "via4": ("metal4", "metal5", VIA_SIZE, VIA_PAD, VIA_PAD),
+    "via5": ("metal5", "metal6", 620, 620, 1640),
+    "via6": ("metal6", "metal7", 1900, 1900, 2000),
+}
+VIA_LAYERS = {name: (lower, upper) for name, (lower, upper, *_) in VIAS.items()}
 
 
 @dataclass(frozen=True)
@@ -58,14 +73,20 @@ class Cell:
         self.shapes.append((layer, rect))
         return rect
 
-    def via(self, layer, x, y):
-        """A via centred at (x, y) with a pad on both metals."""
-        lower, upper = VIA_LAYERS[layer]
-        self.paint(layer, centered(x, y, VIA_SIZE, VIA_SIZE))
-        pad = centered(x, y, VIA_PAD, VIA_PAD)
-        self.paint(lower, pad)
-        self.paint(upper, pad)
-        return pad
+    def via(self, layer, x, y, size=None):
+        """A via centred at (x, y) with a pad on both metals; returns the upper pad.
+
+        SIZE widens the contact into an array of cuts, and each pad to at
+        least the contact.
+        """
+        lower, upper, contact, lower_pad, upper_pad = VIAS[layer]
+        if size is not None:
+            if size < contact:
+                raise ValueError(f"{layer} of {size} nm is under its {contact} nm contact")
+            contact, lower_pad, upper_pad = size, max(lower_pad, size), max(upper_pad, size)
+        self.paint(layer, centered(x, y, contact, contact))
+        self.paint(lower, centered(x, y, lower_pad, lower_pad))
+        return self.paint(upper, centered(x, y, upper_pad, upper_pad))
 
     def place(self, device, x, y, root="build/probe"):
         """Generate DEVICE with the lower-left corner of its core at (x, y).
