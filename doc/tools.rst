@@ -592,3 +592,73 @@ two cells and then on signoff/primitives.toml.
      - new
      - ``signoff run build/scratch.toml --only drc`` on diffpair and
        mirror
+
+9. Found while drawing the capacitor array and the Ns cell
+==========================================================
+
+The facts below were found while the cap_array and ns_cap test cells were
+drawn and run through ``signoff run --only drc,lvs,pex`` on scratch
+configurations of each cell, with netlists placed in build/netlist.
+
+.. list-table:: Facts from the capacitor test cells
+   :header-rows: 1
+   :widths: 4 46 10 40
+
+   * - No.
+     - Fact
+     - Status
+     - Command
+   * - 9.1
+     - The cap_cmim generator writes its .mag without a magscale line, so
+       its units are lambda (10 nm), where the MOS generators write
+       magscale 1 2 (5 nm). sg13hv reads both.
+     - new
+     - ``magic::gencell sg13g2::cap_cmim x1 w 9.075 l 9.075 wmin 1.14 lmin 1.14``
+       in a Magic batch run, .mag read back
+   * - 9.2
+     - The generator draws the MIM from its centre, so a side of an odd
+       number of 5 nm steps is rounded (9.075 um came out as 9.08 um). A
+       side must be a whole number of 10 nm steps.
+     - new
+     - as 9.1
+   * - 9.3
+     - A 1.14 um square unit breaks MIM.f (1.2996 um^2 under 1.30 um^2),
+       and with it MIM.h. The least square unit is 1.15 um.
+     - new
+     - ``signoff run --only drc`` on a cell of three units
+   * - 9.4
+     - The generator's TopMetal1 covers exactly the top-plate contact,
+       0.2 um inside the MIM. TopMetal1 that runs on from it across the
+       MIM's edge passed MIM.e. A separate TopMetal1 shape 0.15 um from a
+       MIM failed MIM.e.
+     - new
+     - as 9.3
+   * - 9.5
+     - Magic cuts one via only from a contact box of at least 0.2 um for
+       via1 to via4 (0.19 um cut), 0.62 um for via5, which is TopVia1
+       (0.42 um cut, 0.1 um border), and 1.9 um for via6, which is
+       TopVia2 (0.9 um cut, 0.5 um border). A TopVia2 on the unit's
+       TopMetal1 over the MIM and a TopVia1 in the 1.8 um gap between two
+       MIMs passed the deck.
+     - new
+     - the cut sizes from ihp-sg13g2-cifout.tech; the vias by
+       ``signoff run --only drc`` on cap_array
+   * - 9.6
+     - A line that ends at the edge of a via's contact fails the endcap
+       rules (V3.c1, M4.c1, M5.c1, 0.05 um). Ending it 0.1 um past the
+       contact passes. A lone 0.3 um pad in a via stack is under the
+       0.144 um^2 of Mx.d; a 0.4 um pad passes.
+     - new
+     - ``signoff run --only drc`` on cap_array and ns_cap
+   * - 9.7
+     - Magic extracts each unit as one cap_cmim of w and l, and LVS
+       matched 36 units, 20 of them dummies with both plates on VSS,
+       against a netlist holding the dummies too. The wiring capacitance
+       between a capacitor's top and bottom was 0.68 to 0.83 fF per unit,
+       under the 2.3 fF that the extraction's TopMetal1-to-Metal5 fringe
+       value (65.9 aF/um) would give around one unit's contact. Magic
+       therefore counts no fringe from a unit's own TopMetal1 to its
+       bottom plate, and the wiring part comes from the lines.
+     - new
+     - ``signoff extract`` on cap_array, capacitors read from
+       build/extracted/cap_array.spice

@@ -204,6 +204,13 @@ def _nanometres(value, what):
     return round(value * 1000)
 
 
+def _rise(cell, x, y_row, y):
+    """TopVia2 at (x, y) on a unit centred at height Y_ROW, joined to its TopMetal1."""
+    cell.paint("metal6", Rect(x - TOP_VIA // 2, min(y_row, y - TOP_VIA // 2), x + TOP_VIA // 2,
+                              max(y_row, y + TOP_VIA // 2)))
+    cell.via("via6", x, y)
+
+
 def pitches(unit, lines, pitch=None):
     """Column and row pitch in nm of an array whose rows carry LINES lines.
 
@@ -271,11 +278,14 @@ def cap_array(unit, capacitors, pitch=None, name="cap_array", kit=KIT, root="bui
                                  f"not {unit.side - 2 * TOP_INSET} nm")
     half = unit.side // 2 - TOP_INSET
 
-    # The Metal4 lines are spread over the row, because at the least
-    # space their sidewalls couple the bottom plates by tens of fF
+    # The Metal4 lines are spread over the bottom plate, because at the
+    # least space their sidewalls couple the bottom plates by tens of fF
     top_offsets = _offsets(len(nets), TOP_LINE + TM2_B)
-    spread = (down - BOTTOM_LINE) // len(nets) // SIDE_GRID * SIDE_GRID
-    bottom_offsets = _offsets(len(nets), max(BOTTOM_PITCH, spread))
+    spread = (unit.plate - BOTTOM_LINE - 2 * END_CAP) // max(len(nets) - 1, 1)
+    spread = min(spread, (down - BOTTOM_LINE) // len(nets)) // SIDE_GRID * SIDE_GRID
+    if spread < BOTTOM_PITCH:
+        raise ArrayError(f"{len(nets)} Metal4 lines do not fit under a {unit.plate / 1000:g} um bottom plate")
+    bottom_offsets = _offsets(len(nets), spread)
 
     active = range(1, rows - 1)
     top_row = centre(1, 0)[1]
@@ -300,10 +310,13 @@ def cap_array(unit, capacitors, pitch=None, name="cap_array", kit=KIT, root="bui
             y = y_row + top_offsets[(index + row) % len(nets)]
             start = 0 if net == DUMMY else top_sides[index]
             cell.paint("metal7", Rect(start - TOP_LINE // 2, y - TOP_LINE // 2, last + across // 2, y + TOP_LINE // 2))
-            cell.via("via6", start, y)
+            if net == DUMMY:
+                _rise(cell, start, y_row, y)
+            else:
+                cell.via("via6", start, y)
             for column in range(1, columns - 1):
                 if grid_layout[row][column] == net:
-                    cell.via("via6", centre(row, column)[0], y)
+                    _rise(cell, centre(row, column)[0], y_row, y)
 
     # Bottom plates: Metal4 lines, Metal3 side lines on the right
     bottom_sides = [right + SIDE_SPACE + SIDE_VIA // 2 + index * (SIDE_VIA + SIDE_SPACE)
@@ -322,13 +335,12 @@ def cap_array(unit, capacitors, pitch=None, name="cap_array", kit=KIT, root="bui
         for index, net in enumerate(nets):
             y = y_row + bottom_offsets[(index + row) % len(nets)]
             if net == DUMMY:
-                start, end = 0, last + across // 2
+                start, end = -BOTTOM_VIA // 2 - END_CAP, last + across // 2
                 cell.via("via4", 0, y, size=BOTTOM_VIA)
             else:
                 start, end = first - across // 2, bottom_sides[index] + SIDE_VIA // 2 + END_CAP
                 cell.via("via3", bottom_sides[index], y, size=SIDE_VIA)
-            cell.paint("metal4", Rect(start - BOTTOM_LINE // 2 if net == DUMMY else start,
-                                      y - BOTTOM_LINE // 2, end, y + BOTTOM_LINE // 2))
+            cell.paint("metal4", Rect(start, y - BOTTOM_LINE // 2, end, y + BOTTOM_LINE // 2))
             for column in range(1, columns - 1):
                 if grid_layout[row][column] == net:
                     cell.via("via4", centre(row, column)[0], y, size=BOTTOM_VIA)

@@ -184,3 +184,9 @@ def test_ns_cell_refuses_a_switch_without_ports(tmp_path):
     switch = testcells.guard_ptap(root=str(tmp_path))
     with pytest.raises(NsError, match="no port"):
         ns_cell(2, mim(18.2), switch)
+
+
+def test_array_refuses_more_lines_than_fit_under_a_plate(tmp_path):
+    capacitors = [(f"c{index}", 2) for index in range(8)]
+    with pytest.raises(ArrayError, match="Metal4 lines"):
+        cap_array(mim(5.0), capacitors, root=str(tmp_path))

@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from frontend import netlist, sizing, testcells
+from sg13hv.mim import Mim
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -21,16 +22,44 @@ def _count(found, model, finger_width, length, fingers):
     found[key] = found.get(key, 0) + fingers
 
 
-def schematic_devices(cell):
-    """Finger count of each model, finger width and length in the netlist."""
+def _subcircuits(text):
+    """Lines of every .subckt in TEXT, by name."""
     found = {}
-    for line in netlist.netlist(cell, ROOT).read_text().splitlines():
+    name = None
+    for line in text.splitlines():
         fields = line.split()
-        if not fields or not fields[0].upper().startswith("XM"):
+        if not fields:
             continue
-        values = dict(field.split("=") for field in fields[6:])
-        fingers = int(values["ng"])
-        _count(found, fields[5], _nanometres(values["w"]) // fingers, _nanometres(values["l"]), fingers)
+        if fields[0].lower() == ".subckt":
+            name = fields[1]
+            found[name] = []
+        elif fields[0].lower() == ".ends":
+            name = None
+        elif name is not None and not line.startswith(("*", "+")):
+            found[name].append(fields)
+    return found
+
+
+def _devices(subcircuits, name, found, times=1):
+    for fields in subcircuits[name]:
+        values = dict(field.split("=") for field in fields if "=" in field)
+        plain = [field for field in fields if "=" not in field]
+        model = plain[-1]
+        if fields[0].upper().startswith("XM"):
+            fingers = int(values["ng"])
+            _count(found, model, _nanometres(values["w"]) // fingers, _nanometres(values["l"]), fingers * times)
+        elif model == "cap_cmim":
+            _count(found, model, _nanometres(values["w"]), _nanometres(values["l"]), times)
+        elif model in subcircuits:
+            _devices(subcircuits, model, found, times)
+        else:
+            raise AssertionError(f"unknown device line in {name}: {' '.join(fields)}")
+
+
+def schematic_devices(cell):
+    """Count of each model and size in the netlist, MOS finger by finger."""
+    found = {}
+    _devices(_subcircuits(netlist.netlist(cell, ROOT).read_text()), cell, found)
     return found
 
 
@@ -38,7 +67,10 @@ def layout_devices(cell, root):
     found = {}
     for placed in testcells.CELLS[cell](root=str(root)).devices:
         device = placed.device
-        _count(found, device.model, device.finger_width, device.length, device.fingers)
+        if isinstance(device, Mim):
+            _count(found, device.model, device.side, device.side, 1)
+        else:
+            _count(found, device.model, device.finger_width, device.length, device.fingers)
     return found
 
 
