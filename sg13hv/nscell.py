@@ -52,10 +52,7 @@ def plates(order):
     order = check_order(order)
     result = []
     for index in range(1, order + 1):
-        if index == order:
-            result.append((f"y{index}", f"x{index}"))
-        else:
-            result.append((f"x{index}", f"y{index}"))
+        result.append((f"x{index}", f"y{index}"))
     return result
 
 
@@ -125,7 +122,9 @@ def ns_cell(order, unit, switch, name="ns_cap", kit=KIT, root="build/probe"):
 
     # Signal lines on Metal4: each switch terminal rises on Metal2
     signal_base = clock_y[CLOCKS[-1]] + LINE // 2 + SIGNAL_GAP
-    nets = list(INPUTS) + [net for pair in plates(order) for net in pair]
+    # out sits at the top and right, clear of every line whose node moves
+    # on phase 2, and vcm, which ends at the first switch, below it
+    nets = ["vin", "vdac"] + [net for pair in plates(order) for net in pair] + ["vcm", "out"]
     signal_y = {net: signal_base + index * LINE_PITCH + LINE // 2 for index, net in enumerate(nets)}
     reach = {net: [] for net in nets}
     for (_, a, b, _, _), ports in placed:
@@ -168,14 +167,17 @@ def ns_cell(order, unit, switch, name="ns_cap", kit=KIT, root="build/probe"):
         cell.via("via4", lead, y)
         reach[top].append(lead)
 
-    # Signal lines, the ports' out to the left edge
+    # Signal lines; out leaves on the right, the other ports on the left
     for net in nets:
         points = reach[net]
         if not points:
             raise NsError(f"net {net} of {name} has nothing to join")
-        start = left if net in INPUTS else min(points) - LINE
-        line = cell.paint("metal4", Rect(start, signal_y[net] - LINE // 2, max(points) + LINE, signal_y[net] + LINE // 2))
-        if net in INPUTS:
+        start = left if net in INPUTS and net != "out" else min(points) - LINE
+        end = right + SIDE_REACH + LINE if net == "out" else max(points) + LINE
+        line = cell.paint("metal4", Rect(start, signal_y[net] - LINE // 2, end, signal_y[net] + LINE // 2))
+        if net == "out":
+            cell.port(net, "metal4", Rect(line.x1 - LINE, line.y0, line.x1, line.y1))
+        elif net in INPUTS:
             cell.port(net, "metal4", Rect(line.x0, line.y0, line.x0 + LINE, line.y1))
 
     # Supplies below the row: VSS on Metal1, VDD on Metal2
