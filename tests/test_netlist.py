@@ -119,3 +119,117 @@ def test_unset_kit_fails(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(netlist.NetlistError, match="PDK_ROOT is not set"):
         netlist.netlist("switch", ROOT)
+
+
+# ------------------------------------------------------------------
+# Unit-capacitor array and Ns cell
+# ------------------------------------------------------------------
+from frontend import array_schematic  # noqa: E402
+
+ARRAY_PORTS = ["cs1_top", "cs1_bot", "cs2_top", "cs2_bot", "ci_top", "ci_bot", "VSS"]
+NS_PORTS    = ["vin", "vdac", "vcm", "out", "p1", "p1b", "p1d", "p1db",
+               "p2", "p2b", "p2d", "p2db", "VDD", "VSS"]
+
+NS_CAPACITORS = {"XC1": ["y1", "x1"], "XC2": ["x2", "y2"]}
+NS_SWITCHES = {
+    "XS1": ["vin", "x1", "p1d", "p1db"],
+    "XS2": ["vin", "x2", "p1d", "p1db"],
+    "XS3": ["vdac", "y1", "p1", "p1b"],
+    "XS4": ["vdac", "y2", "p1", "p1b"],
+    "XS5": ["vcm", "x1", "p2d", "p2db"],
+    "XS6": ["y1", "x2", "p2d", "p2db"],
+    "XS7": ["y2", "out", "p2", "p2b"],
+}
+
+
+def top_subckt(lines, cell):
+    """Lines of .subckt CELL up to its .ends."""
+    start = next(index for index, line in enumerate(lines) if line.lower().startswith(f".subckt {cell} "))
+    end = next(index for index in range(start, len(lines)) if lines[index].lower().startswith(".ends"))
+    return lines[start:end + 1]
+
+
+def mim_units(lines):
+    """(PLUS, MINUS) -> list of (w, l, m) of every cap_cmim instance."""
+    units = {}
+    for line in lines:
+        fields = line.split()
+        if not fields or not fields[0].startswith("X"):
+            continue
+        assert fields[3] == "cap_cmim", line
+        values = dict(field.split("=") for field in fields[4:])
+        assert values.keys() == {"w", "l", "m"}, line
+        units.setdefault((fields[1], fields[2]), []).append(
+            (number(values["w"]), number(values["l"]), values["m"]))
+    return units
+
+
+def array_mismatches(lines, sizes):
+    """Every difference between the array netlist LINES and SIZES, as text."""
+    expected = {(f"{name}_top", f"{name}_bot"): units for name, units in sizing.array_capacitors(sizes)}
+    expected[("VSS", "VSS")] = sizes["cap_dummy_units"]
+    side = sizes["cap_unit_w"]
+    found = mim_units(lines)
+    problems = []
+    for nets in sorted(expected.keys() | found.keys()):
+        units = found.get(nets, [])
+        if len(units) != expected.get(nets, 0):
+            problems.append(f"{nets}: {len(units)} units, sizing has {expected.get(nets, 0)}")
+        for w, l, m in units:
+            if w != pytest.approx(side) or l != pytest.approx(side) or m != "1":
+                problems.append(f"{nets}: unit w={w} l={l} m={m}, sizing has {side} and m=1")
+    return problems
+
+
+def test_cap_array_ports_counts_and_sizes():
+    lines = top_subckt(netlist.netlist("cap_array", ROOT).read_text().splitlines(), "cap_array")
+    assert lines[0].split()[1:] == ["cap_array"] + ARRAY_PORTS
+    assert array_mismatches(lines[1:-1], sizing.sizes()) == []
+
+
+def test_cap_array_schematic_is_generated_from_sizes():
+    committed = (ROOT / "xschem" / "cap_array.sch").read_text()
+    assert committed == array_schematic.schematic(), "run python3 -m frontend.array_schematic"
+
+
+# A schematic drawn for other counts must show up as a mismatch
+@pytest.mark.parametrize("key, units", [("cap_ci_units", 6), ("cap_cs1_units", 5), ("cap_dummy_units", 19)])
+def test_cap_array_count_mismatch_is_found(key, units, tmp_path):
+    drawn = dict(sizing.sizes(), **{key: units})
+    (tmp_path / "xschem").mkdir()
+    (tmp_path / "xschem" / "cap_array.sch").write_text(array_schematic.schematic(drawn))
+    shutil.copy(ROOT / "xschem" / "cap_array.sym", tmp_path / "xschem" / "cap_array.sym")
+    lines = top_subckt(netlist.netlist("cap_array", tmp_path).read_text().splitlines(), "cap_array")
+    problems = array_mismatches(lines[1:-1], sizing.sizes())
+    assert len(problems) == 1 and "units, sizing has" in problems[0]
+
+
+def test_cap_array_size_mismatch_is_found():
+    lines = ["XC1 cs1_top cs1_bot cap_cmim w=9.1u l=9.1u m=1"]
+    sizes = dict(sizing.sizes(), cap_cs1_units=1, cap_cs2_units=0, cap_ci_units=0, cap_dummy_units=0)
+    problems = array_mismatches(lines, sizes)
+    assert len(problems) == 1 and "unit w=9.1" in problems[0]
+
+
+def test_ns_cap_ports_devices_and_sizes():
+    text = netlist.netlist("ns_cap", ROOT).read_text().splitlines()
+    lines = top_subckt(text, "ns_cap")
+    assert lines[0].split()[1:] == ["ns_cap"] + NS_PORTS
+
+    # Capacitors, top plate first
+    side = sizing.sizes()["ns_unit_w"]
+    capacitors = [line for line in lines if line.startswith("XC")]
+    assert {line.split()[0]: line.split()[1:3] for line in capacitors} == NS_CAPACITORS
+    for line in capacitors:
+        fields = line.split()
+        assert fields[3] == "cap_cmim"
+        values = dict(field.split("=") for field in fields[4:])
+        assert number(values["w"]) == pytest.approx(side)
+        assert number(values["l"]) == pytest.approx(side)
+        assert values["m"] == "1"
+
+    # Switches: a b clk clkb VDD VSS
+    switches = {line.split()[0]: line.split()[1:] for line in lines if line.startswith("XS")}
+    assert switches == {name: nets + ["VDD", "VSS", "switch"] for name, nets in NS_SWITCHES.items()}
+    assert len(capacitors) + len(switches) == len(lines) - 3
+    assert top_subckt(text, "switch")[0].split()[1:] == ["switch", "a", "b", "clk", "clkb", "VDD", "VSS"]
