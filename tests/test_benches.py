@@ -2,13 +2,17 @@
 # test_benches.py   bench decks on stand-in cells known by hand
 # ------------------------------------------------------------------
 import math
+import os
 import re
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 from statistics import mean
 
 import pytest
+
+from frontend import netlist, sizing
 
 ROOT    = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -45,20 +49,35 @@ def parse_figures(text):
     return values
 
 
-def run_bench(deck, standin, folder, figures, timeout=TIMEOUT):
-    """Run DECK text on STANDIN in FOLDER with signoff's header lines, and return its figures."""
+def kit_spiceinit():
+    """The kit's ngspice start-up file, which loads its OSDI models."""
+    kit = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    if not os.environ.get("PDK_ROOT") or not kit.is_file():
+        raise BenchError(f"no kit start-up file {kit}")
+    return kit.read_text()
+
+
+def run_bench(deck, standin, folder, figures, timeout=TIMEOUT, sections=()):
+    """Run DECK text on STANDIN in FOLDER with signoff's header lines, and return its figures.
+
+    SECTIONS, as (library, section) pairs, load the kit's models in
+    plain ngspice the way the studies do.
+    """
     folder = Path(folder)
     title, _, body = deck.partition("\n")
-    header = [title, ".param vdd=3.3", ".temp 27", f'.include "{Path(standin).resolve()}"']
+    libraries = [f".lib {library} {section}" for library, section in sections]
+    header = [title, *libraries, ".param vdd=3.3", ".temp 27", f'.include "{Path(standin).resolve()}"']
     path = folder / "bench.sp"
     path.write_text("\n".join(header) + "\n" + body)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    start = kit_spiceinit() if sections else ""
+    (folder / ".spiceinit").write_text(start + "set num_threads=1\n")
+    environment = dict(os.environ, PDK="ihp-sg13g2") if sections else None
 
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise BenchError("ngspice not found on PATH")
     try:
-        result = subprocess.run([ngspice, "-b", path.name], cwd=folder,
+        result = subprocess.run([ngspice, "-b", path.name], cwd=folder, env=environment,
                                 capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
         raise BenchError(f"ngspice ran over {timeout} s on {path}") from None
@@ -559,5 +578,315 @@ def test_garbled_primitive_standin_fails(bench, garble, tmp_path):
 @pytest.mark.parametrize("bench", STANDINS)
 def test_missing_primitive_standin_fails(bench, tmp_path):
     deck, _, figures = STANDINS[bench]
+    with pytest.raises(BenchError, match="ngspice error .*include file"):
+        run_bench(deck.read_text(), tmp_path / "no_such_standin.sp", tmp_path, figures)
+
+
+# ------------------------------------------------------------------
+# Array bench
+# ------------------------------------------------------------------
+ARRAY_DECK    = BENCHES / "array.sp"
+ARRAY_STANDIN = CASES / "array_standin.sp"
+ARRAY_FIGURES = ("error_pct", "cs1_ff", "cs2_ff", "ci_ff")
+LIMITS        = ROOT / "signoff" / "primitives.limits.toml"
+
+ARRAY_TOLERANCE = 1e-4
+
+# Worst pair in the first and in the last capacitor, high and low, and
+# a worst pair just past and just under the row's limit
+ARRAY_CASES = {
+    "first_high":  {"error_cs1": 0.006, "error_cs2": -0.002, "error_ci": 0.001},
+    "first_low":   {"error_cs1": -0.006, "error_cs2": 0.002, "error_ci": -0.001},
+    "last_high":   {"error_cs1": 0.001, "error_cs2": -0.002, "error_ci": 0.006},
+    "last_low":    {"error_cs1": -0.001, "error_cs2": 0.002, "error_ci": -0.006},
+    "just_past":   {"error_cs1": 0.0101, "error_cs2": 0.0, "error_ci": 0.0},
+    "just_under":  {"error_cs1": 0.0, "error_cs2": 0.0, "error_ci": 0.0099},
+}
+
+
+def spec_limit(name):
+    specs = tomllib.loads(LIMITS.read_text())["spec"]
+    [spec] = [spec for spec in specs if spec["name"] == name]
+    return spec["max"]
+
+
+def array_units():
+    return dict(sizing.array_capacitors(sizing.sizes()))
+
+
+def array_capacitances(parameters):
+    """Capacitance of each capacitor of the stand-in, in F."""
+    return {name: units * parameters["unit"] * (1 + parameters[f"error_{name}"])
+            for name, units in array_units().items()}
+
+
+def array_error_pct(capacitances):
+    per_unit = [capacitances[name] / units for name, units in array_units().items()]
+    return 100 * max(abs(first / second - 1) for first in per_unit for second in per_unit)
+
+
+def array_run(folder, case, deck=None):
+    standin, parameters = standin_with(ARRAY_STANDIN, folder, **ARRAY_CASES[case])
+    values = run_bench(deck or ARRAY_DECK.read_text(), standin, folder, ARRAY_FIGURES)
+    return {name: value for name, [value] in values.items()}, parameters
+
+
+# Fault: each top plate left driven after its own run
+def drive_left_on(deck):
+    for name in ("cs1", "cs2", "ci"):
+        deck = substituted(deck, f"alter V{name}_top acmag = 0\n", "")
+    return deck
+
+
+def test_array_deck_counts_are_the_test_cells():
+    match = re.search(r"^compose units values (\d+) (\d+) (\d+)\s*$", ARRAY_DECK.read_text(), re.M)
+    assert match, "no 'compose units values' line in benches/array.sp"
+    assert [int(count) for count in match.groups()] == list(array_units().values())
+
+
+@pytest.mark.parametrize("case", ARRAY_CASES)
+def test_array_figures_match_hand(case, tmp_path):
+    values, parameters = array_run(tmp_path, case)
+    capacitances = array_capacitances(parameters)
+    assert values["error_pct"] == pytest.approx(array_error_pct(capacitances), rel=ARRAY_TOLERANCE)
+    for name, farads in capacitances.items():
+        assert values[f"{name}_ff"] == pytest.approx(1e15 * farads, rel=1e-6)
+
+
+def test_array_cases_place_the_worst():
+    worst = {}
+    for case, changes in ARRAY_CASES.items():
+        errors = {name[len("error_"):]: value for name, value in changes.items()}
+        worst[case] = (max(errors, key=errors.get), min(errors, key=errors.get))
+    assert worst["first_high"][0] == "cs1" and worst["first_low"][1] == "cs1"
+    assert worst["last_high"][0] == "ci" and worst["last_low"][1] == "ci"
+
+
+@pytest.mark.parametrize("case, past", [("just_past", True), ("just_under", False)])
+def test_array_limit_is_judged_on_the_right_side(case, past, tmp_path):
+    limit = spec_limit("array_error")
+    values, parameters = array_run(tmp_path, case)
+    hand = array_error_pct(array_capacitances(parameters))
+    assert abs(hand - limit) < 0.02
+    assert (values["error_pct"] > limit) is past
+
+
+def test_array_drive_left_on_is_caught(tmp_path):
+    values, parameters = array_run(tmp_path, "last_high", drive_left_on(ARRAY_DECK.read_text()))
+    capacitances = array_capacitances(parameters)
+    correct = array_error_pct(capacitances)
+
+    # With every top plate driven in the last run, ci also reads the
+    # coupling from cs1's top plate.
+    capacitances["ci"] += parameters["cross"]
+    assert values["error_pct"] == pytest.approx(array_error_pct(capacitances), rel=ARRAY_TOLERANCE)
+    assert values["error_pct"] != pytest.approx(correct, rel=ARRAY_TOLERANCE)
+
+
+# ------------------------------------------------------------------
+# Ns cell bench
+# ------------------------------------------------------------------
+NS_DECK    = BENCHES / "nscell.sp"
+NS_STANDIN = CASES / "nscell_standin.sp"
+NS_FIGURES = ("q_fc", "cunit_ff", "error_pct")
+NS_ORDER   = 2
+
+# Kit model values at cap_typ
+AREA_FF      = 1.5
+PERIMETER_FF = 0.04
+
+# The stand-in's charge is known exactly. The error is compared in
+# percentage points.
+CHARGE_TOLERANCE = 1e-4
+ERROR_TOLERANCE  = 0.01
+
+NS_CASES = {
+    "matched":    {"scale_c1": 1.0, "scale_c2": 1.0},
+    "unequal":    {"scale_c1": 1.1, "scale_c2": 0.9},
+    "half":       {"scale_c1": 0.5, "scale_c2": 0.5},
+    "just_past":  {"scale_c1": 1.031, "scale_c2": 1.031},
+    "just_under": {"scale_c1": 0.971, "scale_c2": 0.971},
+}
+
+
+def deck_level(deck, source):
+    match = re.search(rf"^{source}\s+\w+\s+0\s+(\S+)\s*$", deck, re.M)
+    assert match, f"no DC source {source} in the deck"
+    return float(match.group(1))
+
+
+def deck_unit_side(deck):
+    match = re.search(r"^Xunit\s+\w+\s+\w+\s+cap_cmim\s+w=(\S+)u\s+l=(\S+)u\s+m=1\s*$", deck, re.M)
+    assert match, "no reference unit Xunit in the deck"
+    width, length = (float(value) for value in match.groups())
+    assert width == length
+    return width
+
+
+def mim_ff(side):
+    """Capacitance of a square cap_cmim of SIDE um at cap_typ, in fF."""
+    return AREA_FF * side ** 2 + PERIMETER_FF * 4 * side
+
+
+def ideal_charge_fc(deck, unit_ff):
+    """Ns (vin - vdac) Cs / Ns^2 with Cs = Ns units."""
+    swing = deck_level(deck, "Vin") - deck_level(deck, "Vdac")
+    sampling = NS_ORDER * unit_ff
+    return NS_ORDER * swing * sampling / NS_ORDER ** 2
+
+
+def standin_charge_fc(deck, parameters, sign=1):
+    """Charge of the stand-in's stack of two precharged capacitors in series."""
+    swing = deck_level(deck, "Vin") - deck_level(deck, "Vdac")
+    first = 1e15 * parameters["unit"] * parameters["scale_c1"]
+    second = 1e15 * parameters["unit"] * parameters["scale_c2"]
+    return sign * 2 * swing * first * second / (first + second)
+
+
+def ns_run(folder, changes, deck=None, text=None):
+    standin, parameters = standin_with(NS_STANDIN, folder, **changes)
+    if text:
+        standin.write_text(text(standin.read_text()))
+    values = run_bench(deck or NS_DECK.read_text(), standin, folder, NS_FIGURES)
+    return {name: value for name, [value] in values.items()}, parameters
+
+
+def ns_hand(deck, parameters, sign=1):
+    unit = mim_ff(deck_unit_side(deck))
+    charge = standin_charge_fc(deck, parameters, sign)
+    ideal = ideal_charge_fc(deck, unit)
+    return charge, unit, 100 * abs(charge - ideal) / ideal
+
+
+# The vin and vdac switches of both capacitors swapped
+def inputs_swapped(text):
+    for old, new in (("S1 vin  x1", "S1 vdac x1"), ("S2 vin  x2", "S2 vdac x2"),
+                     ("S3 vdac y1", "S3 vin  y1"), ("S4 vdac y2", "S4 vin  y2")):
+        text = substituted(text, old, new)
+    return text
+
+
+# Faults
+def window_in_phase1(deck):
+    return substituted(deck, "from=585.625n to=775.625n", "from=390.625n to=580.625n")
+
+
+def sign_dropped(deck):
+    return substituted(deck, "let drawn = -i(Vground)", "let drawn = i(Vground)")
+
+
+def sample_past_the_run(deck):
+    return substituted(deck, "find across at=570.625n", "find across at=800n")
+
+
+def test_ns_deck_unit_is_the_drawn_size():
+    assert deck_unit_side(NS_DECK.read_text()) == pytest.approx(sizing.sizes()["ns_unit_w"])
+    assert sizing.sizes()["ns_order"] == NS_ORDER
+
+
+def test_ns_standin_unit_is_the_drawn_size():
+    parameters = standin_parameters(NS_STANDIN)
+    assert 1e15 * parameters["unit"] == pytest.approx(mim_ff(sizing.sizes()["ns_unit_w"]), rel=1e-6)
+
+
+@pytest.mark.parametrize("case", NS_CASES)
+def test_ns_figures_match_hand(case, tmp_path):
+    deck = NS_DECK.read_text()
+    values, parameters = ns_run(tmp_path, NS_CASES[case])
+    charge, unit, error = ns_hand(deck, parameters)
+    assert values["q_fc"] == pytest.approx(charge, rel=CHARGE_TOLERANCE)
+    assert values["cunit_ff"] == pytest.approx(unit, rel=1e-6)
+    assert values["error_pct"] == pytest.approx(error, abs=ERROR_TOLERANCE)
+
+
+def test_ns_half_charge_reads_fifty_percent(tmp_path):
+    values, _ = ns_run(tmp_path, NS_CASES["half"])
+    assert values["error_pct"] == pytest.approx(50, abs=ERROR_TOLERANCE)
+
+
+def test_ns_wrong_sign_reads_two_hundred_percent(tmp_path):
+    deck = NS_DECK.read_text()
+    values, parameters = ns_run(tmp_path, NS_CASES["matched"], text=inputs_swapped)
+    charge, _, error = ns_hand(deck, parameters, sign=-1)
+    assert values["q_fc"] == pytest.approx(charge, rel=CHARGE_TOLERANCE)
+    assert values["q_fc"] < 0
+    assert values["error_pct"] == pytest.approx(error, abs=ERROR_TOLERANCE)
+    assert error == pytest.approx(200, abs=ERROR_TOLERANCE)
+
+
+@pytest.mark.parametrize("case, past", [("just_past", True), ("just_under", False)])
+def test_ns_limit_is_judged_on_the_right_side(case, past, tmp_path):
+    limit = spec_limit("ns_transfer_error")
+    values, parameters = ns_run(tmp_path, NS_CASES[case])
+    _, _, error = ns_hand(NS_DECK.read_text(), parameters)
+    assert abs(error - limit) < 0.2
+    assert (values["error_pct"] > limit) is past
+
+
+@pytest.mark.parametrize("fault, expected", [
+    (window_in_phase1, 100.0),
+    (sign_dropped, 200.0),
+], ids=["window_in_phase1", "sign_dropped"])
+def test_ns_fault_is_caught(fault, expected, tmp_path):
+    values, _ = ns_run(tmp_path, NS_CASES["matched"], deck=fault(NS_DECK.read_text()))
+    assert values["error_pct"] == pytest.approx(expected, abs=ERROR_TOLERANCE)
+
+
+def test_ns_failed_measure_prints_no_figure(tmp_path):
+    with pytest.raises(BenchError, match="ngspice error .*out of interval"):
+        ns_run(tmp_path, NS_CASES["matched"], deck=sample_past_the_run(NS_DECK.read_text()))
+    log = (tmp_path / "bench.log").read_text()
+    assert not any(f"{name} = " in log for name in NS_FIGURES)
+
+
+# Hand value of the transfer on the schematic at the typical corner
+TYPICAL = (("cornerMOShv.lib", "mos_tt"), ("cornerCAP.lib", "cap_typ"), ("cornerRES.lib", "res_typ"))
+
+
+def test_ns_schematic_transfer_matches_hand(tmp_path):
+    deck = NS_DECK.read_text()
+    cells = netlist.netlist("ns_cap", ROOT)
+    values = run_bench(deck, cells, tmp_path, NS_FIGURES, sections=TYPICAL)
+    [charge] = values["q_fc"]
+    hand = ideal_charge_fc(deck, mim_ff(sizing.sizes()["ns_unit_w"]))
+    assert charge == pytest.approx(hand, rel=0.03)
+
+
+def test_ns_schematic_run_without_kit_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(BenchError, match="no kit start-up file"):
+        run_bench(NS_DECK.read_text(), NS_STANDIN, tmp_path, NS_FIGURES, sections=TYPICAL)
+
+
+# ------------------------------------------------------------------
+# Missing and garbled stand-ins of the array and the Ns cell
+# ------------------------------------------------------------------
+CAPACITOR_STANDINS = {"array": (ARRAY_DECK, ARRAY_STANDIN, ARRAY_FIGURES),
+                      "nscell": (NS_DECK, NS_STANDIN, NS_FIGURES)}
+
+
+@pytest.mark.parametrize("bench", CAPACITOR_STANDINS)
+@pytest.mark.parametrize("garble", [
+    lambda text: text[:len(text) // 2],
+    lambda text: text.replace(".ends", ".end"),
+    lambda text: text.replace("{", "{(", 1),
+    lambda text: "",
+], ids=["cut", "no_ends", "unbalanced", "empty"])
+def test_garbled_capacitor_standin_fails(bench, garble, tmp_path):
+    deck, path, figures = CAPACITOR_STANDINS[bench]
+    text = path.read_text()
+    garbled = garble(text)
+    assert garbled != text
+    standin = tmp_path / "garbled.sp"
+    standin.write_text(garbled)
+    with pytest.raises(BenchError, match="ngspice error"):
+        run_bench(deck.read_text(), standin, tmp_path, figures)
+    log = (tmp_path / "bench.log").read_text()
+    assert not any(f"{name} = " in log for name in figures)
+
+
+@pytest.mark.parametrize("bench", CAPACITOR_STANDINS)
+def test_missing_capacitor_standin_fails(bench, tmp_path):
+    deck, _, figures = CAPACITOR_STANDINS[bench]
     with pytest.raises(BenchError, match="ngspice error .*include file"):
         run_bench(deck.read_text(), tmp_path / "no_such_standin.sp", tmp_path, figures)
