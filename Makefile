@@ -13,7 +13,7 @@ CONFIGS     ?= $(wildcard signoff/*.toml)
 SIGNOFF      = $(filter-out %.limits.toml,$(CONFIGS))
 STUDY        = build/study
 
-.PHONY: all setup tools sizes netlist layout rings signoff test study-switch study-dummies study-benches clean
+.PHONY: all setup tools sizes netlist layout rings signoff test study-switch study-dummies study-benches study-capacitors clean
 
 all: signoff
 
@@ -89,6 +89,12 @@ study-dummies: setup
 study-benches: setup
 	$(PYTHON) -m frontend.netlist diffpair mirror
 	$(PYTHON) studies/primitive_benches.py
+
+# Array and Ns cell benches on the schematics at the three corners, and
+# the Ns cell bench under other solver settings
+study-capacitors: setup
+	$(PYTHON) -m frontend.netlist cap_array ns_cap
+	$(PYTHON) studies/capacitor_benches.py
 
 clean:
 	rm -rf build

@@ -817,3 +817,356 @@ generator draws 0.62 um past the diffusion, so the two PMOS share one well
 at the normal device gap. Every tap keeps 0.6 um from the core of the
 nearest device. At 0.5 um the kit's deck reports TGO.b, the 0.27 um space
 from the thick-oxide marker to Activ outside it.
+
+7. Array bench
+==============
+
+The test cell cap_array is one side of the integrator's capacitors, the
+sampling capacitors cs1 and cs2 and the integration capacitor ci, built
+from one unit size and ringed by dummy units. Its ports are listed below
+in the order of the subcircuit.
+
+.. list-table:: Array ports
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - cs1_top, cs1_bot
+     - top plate (PLUS) and Metal5 bottom plate (MINUS) of cs1
+   * - cs2_top, cs2_bot
+     - top and bottom plate of cs2
+   * - ci_top, ci_bot
+     - top and bottom plate of ci
+   * - VSS
+     - both plates of every dummy unit
+
+The units are given below from frontend/sizing.py. Each is a square
+cap_cmim with m = 1, and the schematic holds one instance per unit.
+
+.. list-table:: Array test cell units
+   :header-rows: 1
+
+   * - Capacitor
+     - Units
+     - Side (um)
+     - C at cap_typ (fF)
+   * - cs1
+     - 4
+     - 9.08
+     - 500.5
+   * - cs2
+     - 4
+     - 9.08
+     - 500.5
+   * - ci
+     - 8
+     - 9.08
+     - 1001.0
+   * - dummies
+     - 20
+     - 9.08
+     -
+
+The unit counts cannot reach xschem through tcleval, so
+xschem/cap_array.sch is written by ``python3 -m frontend.array_schematic``
+from the counts in the sizing code. tests/test_netlist.py fails when the
+committed schematic differs from the one that the script writes, and
+compares the units and sizes of each capacitor in the netlist with the
+sizing code. Schematics written with one unit more or fewer in ci, cs1
+or the dummies are reported as mismatches.
+
+benches/array.sp holds every plate at 1.65 V through a source of its
+own. For each capacitor in turn, the source on its top plate carries 1 V
+of AC drive at 1 MHz, and the source on its bottom plate reads the
+current that reaches it. The capacitance is the imaginary part of that
+current over 2 pi f, so strays to VSS and coupling from another
+capacitor's top plate do not count. error_pct is the worst over all
+pairs of abs((Ci/ni) / (Cj/nj) - 1) in percent, with the drawn unit
+counts ni of 4, 4 and 8, and cs1_ff, cs2_ff and ci_ff are printed beside
+it. Nothing is printed unless all three capacitances are positive.
+
+tests/test_benches.py runs the bench on an ideal stand-in
+(tests/cases/array_standin.sp) with an error on the units of each
+capacitor, 20 fF from every plate to VSS and 5 fF from each top plate to
+another capacitor's bottom plate. The figure must match the hand value
+within 0.01 % of itself with the worst pair in the first and in the last
+capacitor, high and low. Worst pairs of 1.01 % and 0.99 % must lie on
+the same side of the 1 % limit as their hand values. A bench that leaves
+each top plate driven after its own run reads the coupling into ci and
+is caught. A missing, cut, empty or unbalanced stand-in, or one without
+.ends, must fail with no figure.
+
+The figures below were run by ``python3 studies/capacitor_benches.py``
+(``make study-capacitors``) on the schematic netlist in plain ngspice
+with the kit's corner sections. The times are wall times of one ngspice
+run on one thread.
+
+.. list-table:: Array figures on the schematic
+   :header-rows: 1
+
+   * - Corner
+     - error_pct
+     - cs1_ff
+     - cs2_ff
+     - ci_ff
+     - Run time (s)
+   * - typical (tt, 27 C)
+     - 0
+     - 500.49
+     - 500.49
+     - 1000.98
+     - 0.05
+   * - slow-hot (ss, 85 C)
+     - 0
+     - 550.08
+     - 550.08
+     - 1100.15
+     - 0.05
+   * - fast-cold (ff, -40 C)
+     - 2.2e-14
+     - 450.92
+     - 450.92
+     - 901.83
+     - 0.05
+   * - limit
+     - 1 max
+     -
+     -
+     -
+     -
+
+The schematic's units are identical, so its error is nil and the
+capacitances are the model's at each corner. The row array_error is
+judged on the extracted cell, with its wiring and the coupling to the
+dummy ring. ``signoff sim signoff/primitives.toml array --schematic``,
+with cap_array added to [library] in a copy that was not committed, gave
+the same figures.
+
+8. Ns cell bench
+================
+
+The Ns cell ns_cap holds the two 0.5 pF units of one side of the
+low-power integrator (Ns = 2) with their seven switches. On phase 1 both
+units are charged to vin - vdac in parallel. On phase 2 they are stacked
+in series from vcm to out, with x1 at vcm, y1 joined to x2 and y2 on out.
+The vdac and out switches run on p1 and p2, which open first, and the
+vin, vcm and series switches on the delayed phases p1d and p2d, which
+open a few nanoseconds later. The ports are listed below in the order of
+the subcircuit.
+
+.. list-table:: Ns cell ports
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - vin
+     - input
+   * - vdac
+     - DAC level
+   * - vcm
+     - common mode
+   * - out
+     - to the integrator's virtual ground
+   * - p1, p1b
+     - phase 1 and its complement
+   * - p1d, p1db
+     - delayed phase 1 and its complement
+   * - p2, p2b
+     - phase 2 and its complement
+   * - p2d, p2db
+     - delayed phase 2 and its complement
+   * - VDD, VSS
+     - n-well and p-tap rings of the switches
+
+The devices are given in the following table. Both capacitors are
+cap_cmim units with a side of ns_unit_w from frontend/sizing.py (18.2 um,
+499.8 fF at cap_typ). Every switch is the transmission gate of section 2
+at its test-cell size, with clk on the NMOS and clkb on the PMOS, and its
+dummies on b.
+
+.. list-table:: Ns cell devices
+   :header-rows: 1
+
+   * - Instance
+     - Device
+     - Nets
+   * - XC1
+     - cap_cmim
+     - PLUS y1, MINUS x1
+   * - XC2
+     - cap_cmim
+     - PLUS x2, MINUS y2
+   * - XS1, input 1
+     - switch
+     - a vin, b x1, clk p1d, clkb p1db
+   * - XS2, input 2
+     - switch
+     - a vin, b x2, clk p1d, clkb p1db
+   * - XS3, DAC 1
+     - switch
+     - a vdac, b y1, clk p1, clkb p1b
+   * - XS4, DAC 2
+     - switch
+     - a vdac, b y2, clk p1, clkb p1b
+   * - XS5, common mode
+     - switch
+     - a vcm, b x1, clk p2d, clkb p2db
+   * - XS6, series
+     - switch
+     - a y1, b x2, clk p2d, clkb p2db
+   * - XS7, output
+     - switch
+     - a y2, b out, clk p2, clkb p2b
+
+benches/nscell.sp holds vcm at 1.65 V, vin at 1.9 V and vdac at 1.4 V, so
+vin - vdac is 0.5 V about the common mode. An ideal voltage source holds
+out at 1.65 V as the virtual ground and reads the charge that the stack
+draws from it. The clocks are ideal pulses at 2.56 MHz with 1 ns edges,
+and each complement is the exact inverse of its phase. The edges within
+each 390.625 ns period are given in the following table.
+
+.. list-table:: Ns cell bench clocks
+   :header-rows: 1
+
+   * - Phase
+     - Rises (ns)
+     - Falls (ns)
+   * - p1
+     - 5 (high from 0 in the first period)
+     - 180
+   * - p1d
+     - 5 (high from 0 in the first period)
+     - 185
+   * - p2
+     - 200
+     - 375
+   * - p2d
+     - 200
+     - 380
+
+The run starts in phase 1, so the operating point has every node of the
+cell driven (Tool behaviour, 4.14). After two periods, q_fc is the charge
+in fC that leaves the virtual ground from 10 ns after p1d of the second
+period falls until 5 ns after p2d falls. It is positive for vin above
+vdac. The window holds both edges of p2 and p2d, so the charge that the
+out switch injects when it opens is counted. The swing vin - vdac is read
+when p1 opens. A cap_cmim of the cell's unit size is placed in the bench
+as a reference, and its capacitance Cunit (cunit_ff) is read in the same
+run from an AC point at 1 MHz. error_pct is
+abs(q - Ns (vin - vdac) Cs / Ns^2) over the ideal charge, in percent, with
+Ns = 2 and Cs = 2 Cunit, so the corner's spread of the MIM does not count
+as transfer error. Nothing is printed unless every measure succeeded.
+The bench runs with reltol 1e-4 and chgtol 1e-17 C (Tool behaviour,
+4.13).
+
+tests/test_benches.py runs the bench on a stand-in
+(tests/cases/nscell_standin.sp) of two ideal capacitors, seven ngspice sw
+switches (100 ohm on, 1e12 ohm off) and an ideal cap_cmim with the kit's
+model values. Its charge is 2 C1 C2 / (C1 + C2) (vin - vdac). q_fc must
+match it within 0.01 % and error_pct within 0.01 percentage points for
+matched units, units 10 % apart, units of half the size (50 %), and units
+3.1 % and 2.9 % large, which lie on either side of the 3 % limit. A
+stand-in with the vin and vdac switches swapped moves the charge with the
+wrong sign and must read 200 %. An integration window in phase 1 (100 %)
+and a dropped sign (200 %) are caught, and a measure past the end of the
+run prints no figure. A missing, cut, empty or unbalanced stand-in, or
+one without .ends, must fail.
+
+By hand, Cunit at cap_typ is 1.5 fF/um^2 x (18.2 um)^2 +
+0.04 fF/um x 4 x 18.2 um = 499.77 fF, so Cs is 999.54 fF and the ideal
+charge is 2 x 0.5 V x 999.54 fF / 4 = 249.89 fC. tests/test_benches.py
+computes this value from the levels in the deck and the unit side in the
+sizing code, runs the bench on the schematic netlist in plain ngspice at
+the typical corner and requires q_fc within 3 % of it. The run read
+251.29 fC, 0.56 % above the hand value.
+
+The figures below were run by ``python3 studies/capacitor_benches.py`` on
+the schematic netlist in plain ngspice, as for the array.
+
+.. list-table:: Ns cell figures on the schematic
+   :header-rows: 1
+
+   * - Corner
+     - q_fc (fC)
+     - cunit_ff
+     - error_pct
+     - Run time (s)
+   * - typical (tt, 27 C)
+     - 251.29
+     - 499.77
+     - 0.561
+     - 2.13
+   * - slow-hot (ss, 85 C)
+     - 276.11
+     - 549.58
+     - 0.482
+     - 2.31
+   * - fast-cold (ff, -40 C)
+     - 226.45
+     - 449.98
+     - 0.651
+     - 2.19
+   * - limit
+     -
+     -
+     - 3 max
+     -
+
+The schematic moves 0.48 % to 0.65 % more charge than the ideal. The
+excess was not broken down further. The row ns_transfer_error is judged
+on the extracted cell. ``signoff sim signoff/primitives.toml nscell
+--schematic``, with ns_cap added to [library] in a copy that was not
+committed, gave the same figures to five digits.
+
+The same study runs the bench on the schematic at the typical corner
+under other solver settings. The charges are given in the following
+table.
+
+.. list-table:: Ns cell charge under other solver settings, typical corner
+   :header-rows: 1
+
+   * - reltol
+     - chgtol (C)
+     - Step (ps)
+     - q_fc (fC)
+     - Run time (s)
+   * - 1e-4 (bench)
+     - 1e-17
+     - 100
+     - 251.287
+     - 2.13
+   * - 1e-3
+     - 1e-14 (default)
+     - 100
+     - 250.965
+     - 2.03
+   * - 1e-4
+     - 1e-14 (default)
+     - 100
+     - 251.003
+     - 1.97
+   * - 1e-3
+     - 1e-17
+     - 100
+     - 250.645
+     - 1.97
+   * - 1e-4
+     - 1e-17
+     - 200
+     - 251.174
+     - 1.29
+   * - 1e-4
+     - 1e-17
+     - 50
+     - 251.285
+     - 3.99
+   * - 1e-5
+     - 1e-17
+     - 100
+     - 251.265
+     - 2.41
+   * - 1e-5
+     - 1e-17
+     - 20
+     - 251.295
+     - 9.85

@@ -368,6 +368,39 @@ deck is an ``op`` of one ``sg13_hv_nmos`` with w 2u, l 0.5u and ng 2 at
      - new
      - tests/cases/mirror_standin.sp with a peak at 2.005 V under
        benches/mirror.sp, with and without the .option line
+   * - 4.12
+     - ``meas tran ... integ`` with ``to=`` past the end of the run
+       integrates to the end and prints no error. Its result line gives
+       the end of the run as ``to=``. ``find ... at=`` past the end fails
+       with ``out of interval``.
+     - new
+     - ``integ v(a) from=50n to=150n`` and ``find v(a) at=150n`` after
+       ``tran 1n 100n``
+   * - 4.13
+     - At the default chgtol of 1e-14 C, the charge that the Ns cell
+       moves into its virtual ground (about 250 fC) came out 0.11 %
+       lower than at 1e-17 C, with reltol 1e-4 and a 100 ps step on both.
+       At 1e-17 C, reltol 1e-5 and steps of 50 ps and 20 ps moved it by
+       under 0.01 %, and reltol 1e-3 by 0.26 %.
+     - new
+     - ``python3 studies/capacitor_benches.py`` on the schematic
+       netlists, as ``make study-capacitors`` runs it
+   * - 4.14
+     - With every switch of the Ns cell open at the start of a
+       transient, the operating point failed gmin and source stepping
+       and was found by ngspice's transient op, with the floating nodes
+       at 0.2 V to 0.31 V. With phase 1 high at the start it converged
+       at once.
+     - new
+     - benches/nscell.sp with all clocks low at 0 s, on the ns_cap
+       schematic netlist at mos_tt
+   * - 4.15
+     - ngspice prints the deck's title line as ``Circuit: TITLE``, so a
+       title that holds the word error is taken for an error line by the
+       scans of tests/test_benches.py and studies/ngspice_run.py.
+     - new
+     - benches/array.sp titled ``... capacitance ratio error`` under
+       tests/test_benches.py
 
 
 5. signoff

@@ -27,6 +27,7 @@ set-up on a fresh machine and run the work.
 | `make study-switch` | Runs the switch's hand-estimate deck in plain ngspice (Layout primitives of sg13hv, section 2.2) |
 | `make study-dummies` | After `make signoff`, runs the switch bench with and without the dummies (Layout primitives of sg13hv, section 2.1) |
 | `make study-benches` | Runs the pair and mirror benches and the mirror's saturation window on the schematics at the three corners in plain ngspice (Layout primitives of sg13hv, sections 4.1 and 5.1) |
+| `make study-capacitors` | Runs the array and Ns cell benches on the schematics at the three corners in plain ngspice, and the Ns cell bench under other solver settings (Layout primitives of sg13hv, sections 7 and 8) |
 | `make clean` | Removes build/, the venv included |
 
 The Python packages are installed into a virtual environment of the clone,
