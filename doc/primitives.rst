@@ -744,101 +744,106 @@ The layout adds 0.015 % (absolute) of systematic error, far under the
 1 % that would point to a layout fault such as a lopsided source
 connection. The difference was not broken down further.
 
-6. Sign-off state
-=================
+6. Unit-capacitor array
+=======================
 
-The cells below pass the kit's DRC deck, LVS and extraction, and their
-rings pass the ring check, in ``make signoff``. A row of fingers is one
-generated device that holds several schematic devices.
+``cap_array(unit, capacitors, pitch)`` places square cap_cmim units of one
+size for several capacitors, each a whole number of units, and rings them
+with one row and one column of dummy units. The units of every capacitor
+come in pairs mirrored through the centre of the array, so every
+capacitor's centroid is the array's centre. A capacitor of an odd unit
+count takes the centre unit, and spare cells of the grid become inner
+dummies. The grid has the shortest long side that holds all units, then
+the fewest cells. The integrator's capacitors of one side are placed as
+shown below (row 0 at the top, the dummy ring not shown).
 
-.. list-table:: Test cells
-   :header-rows: 1
+.. list-table:: Placement of the cap_array test cell
+   :header-rows: 0
 
-   * - Cell
-     - Area (um^2)
-     - Schematic devices
-     - Generated devices
-   * - switch
-     - 98.2
-     - 4
-     - 4
-   * - guard_ptap
-     - 53.6
-     - 1
-     - 1
-   * - guard_nwell
-     - 65.6
-     - 1
-     - 1
-   * - diffpair
-     - 316.9
-     - 3
-     - 1
-   * - mirror
-     - 431.9
-     - 6
-     - 4
+   * - cs1
+     - cs2
+     - ci
+     - cs1
+   * - ci
+     - ci
+     - ci
+     - cs2
+   * - cs2
+     - ci
+     - ci
+     - ci
+   * - cs1
+     - ci
+     - cs2
+     - cs1
 
-The pair and mirror rows were measured on the extracted cells (with wire
-resistance) by the same ``make signoff`` run. The figures are given in
-the following table.
+Every active row carries one TopMetal2 line and one Metal4 line for each
+capacitor. A unit's top plate rises through one TopVia2 to the TopMetal2
+line of its capacitor, and its bottom plate drops through a Via4 array to
+its Metal4 line, so every unit is joined by the same via and line
+pieces. The lines change places from row to row, so that each capacitor
+takes each line position in turn. The top lines end on TopMetal1 side
+lines to the left of the array and the bottom lines on Metal3 side lines
+to its right, so no top line runs over a bottom line of its own
+capacitor. The dummies' TopMetal1 and Metal5 are joined around the ring,
+with a TopVia1 in each joint, and tied to a p-tap ring around the array.
 
-.. list-table:: Pair and mirror rows after extraction
-   :header-rows: 1
-
-   * - Row
-     - typical
-     - slow-hot
-     - fast-cold
-     - Limit
-   * - pair_offset (mV)
-     - 0.00227
-     - 0.00230
-     - 0.00224
-     - 0.5 max
-   * - mirror_error (%)
-     - 0.576
-     - 0.578
-     - 0.592
-     - 2 max
-
-The interdigitated PMOS pair (8 um / 1 um a side, n-well ring) and the
-NMOS mirror 1:3 of the README's example passed the kit's DRC deck and LVS
-in one ``signoff run --only drc,lvs`` on a scratch configuration, against
-SPICE netlists of their devices placed in build/netlist for that run.
-They are not signed off.
-
-The extracted pair's offset is negative at every corner (offset_signed_mv
-of -0.0023 mV), where the schematic's is nil, so the layout adds about
-2 uV. That is two hundred times under the row.
-
-Devices are placed by their cores, without the n-well that the PMOS
-generator draws 0.62 um past the diffusion, so the two PMOS share one well
-at the normal device gap. Every tap keeps 0.6 um from the core of the
-nearest device. At 0.5 um the kit's deck reports TGO.b, the 0.27 um space
-from the thick-oxide marker to Activ outside it.
-
-7. Array bench
-==============
-
-The test cell cap_array is one side of the integrator's capacitors, the
-sampling capacitors cs1 and cs2 and the integration capacitor ci, built
-from one unit size and ringed by dummy units. Its ports are listed below
-in the order of the subcircuit.
+The bottom plate is the Metal5 plate, which faces the substrate, and it
+belongs on the low-impedance node. Its strays are given in section 6.2.
 
 .. list-table:: Array ports
    :header-rows: 1
 
    * - Port
+     - Layer
      - Function
-   * - cs1_top, cs1_bot
-     - top plate (PLUS) and Metal5 bottom plate (MINUS) of cs1
-   * - cs2_top, cs2_bot
-     - top and bottom plate of cs2
-   * - ci_top, ci_bot
-     - top and bottom plate of ci
+   * - NAME_top
+     - TopMetal1, left
+     - top plate of capacitor NAME (PLUS of cap_cmim)
+   * - NAME_bot
+     - Metal3, right
+     - bottom plate of capacitor NAME (MINUS, Metal5)
    * - VSS
-     - both plates of every dummy unit
+     - Metal1
+     - p-tap ring and both plates of every dummy
+
+The unit and the array refuse the values in the following table.
+
+.. list-table:: Array parameter checks
+   :header-rows: 1
+
+   * - Parameter
+     - Refused
+   * - Unit side
+     - under 1.14 um (MIM.a), an area under 1.30 um^2 (MIM.f), over 30 um
+       (the generator's limit), off the 10 nm grid
+   * - Pitch
+     - under the bottom plate plus 0.6 um (M5.f) for a plate over 10 um,
+       or plus 0.24 um (M5.e) for a narrower one
+   * - Capacitors
+     - none, a capacitor of zero units or of a count that is not a whole
+       number, a name listed twice, two or more capacitors of odd unit
+       counts (only one can take the centre)
+
+A 1.14 um square holds 1.2996 um^2, under the 1.30 um^2 of MIM.f, so the
+least square unit is 1.15 um. The kit's deck reported MIM.f on a 1.14 um
+square unit in a scratch ``signoff run --only drc``. The kit's generator
+draws the unit from its centre, so a side must be a whole number of
+10 nm steps (9.075 um is drawn as 9.08 um).
+
+The row pitch is at least the column pitch and also fits the TopMetal2
+lines, whose pitch is 4 um (TM2.a, TM2.b). Three lines give a row pitch of
+12 um. The TopVia2 of an outer line stands 0.61 um out of the unit's
+TopMetal1, which TM1.b allows at that pitch.
+
+The test cell cap_array holds one side of the integrator: cs1 and cs2 of
+4 units and ci of 8 units, from 0.125 pF units. The unit side of 9.08 um
+gives 125.13 fF at cap_typ with the model's perimeter term, and the
+column pitch is 10.88 um. The CMFB capacitors are not in the test cell
+yet, because their size follows from the integrator.
+
+6.1 Array bench
+---------------
 
 The units are given below from frontend/sizing.py. Each is a square
 cap_cmim with m = 1, and the schematic holds one instance per unit.
@@ -942,41 +947,179 @@ dummy ring. ``signoff sim signoff/primitives.toml array --schematic``,
 with cap_array added to [library] in a copy that was not committed, gave
 the same figures.
 
-8. Ns cell bench
-================
+6.2 Extracted array
+-------------------
 
-The Ns cell ns_cap holds the two 0.5 pF units of one side of the
-low-power integrator (Ns = 2) with their seven switches. On phase 1 both
-units are charged to vin - vdac in parallel. On phase 2 they are stacked
-in series from vcm to out, with x1 at vcm, y1 joined to x2 and y2 on out.
-The vdac and out switches run on p1 and p2, which open first, and the
-vin, vcm and series switches on the delayed phases p1d and p2d, which
-open a few nanoseconds later. The ports are listed below in the order of
-the subcircuit.
+The array row was measured on the extracted cell (capacitance only, the
+default for a cell without MOS) by ``make signoff``. The figures are
+given below, with the limit of array_error at 1 % max.
+
+.. list-table:: Array figures after extraction
+   :header-rows: 1
+
+   * - Corner
+     - error_pct
+     - cs1_ff
+     - cs2_ff
+     - ci_ff
+   * - typical
+     - 0.115
+     - 503.21
+     - 503.50
+     - 1007.59
+   * - slow-hot
+     - 0.105
+     - 552.80
+     - 553.09
+     - 1106.76
+   * - fast-cold
+     - 0.128
+     - 453.64
+     - 453.93
+     - 908.44
+
+The bench's figure was compared at the typical corner with a second
+computation from the extracted netlist, in which each capacitor is its
+units at the model's 125.12 fF plus the wiring capacitance between its
+two plates (2.72, 3.01 and 6.61 fF). It gave 0.1154 %, as the bench did.
+The wiring adds 0.68 to 0.83 fF per unit, so the ratios stay within
+0.13 % of the drawn counts at every corner.
+
+The strays of each capacitor in the same extraction are given in the
+following table. The bottom plates also couple to each other by 19 to
+26 fF through the Metal4 lines under the other capacitors' plates, and
+the top plates by 20 to 24 fF through the parallel TopMetal2 lines. A
+top plate couples to another capacitor's bottom plate by under 1 fF.
+
+.. list-table:: Array strays after extraction, typical corner (fF)
+   :header-rows: 1
+
+   * - Capacitor
+     - Top to VSS
+     - Bottom to VSS
+     - Top to bottom (wiring)
+   * - cs1 (4 units)
+     - 12.1
+     - 21.4
+     - 2.72
+   * - cs2 (4 units)
+     - 8.6
+     - 18.2
+     - 3.01
+   * - ci (8 units)
+     - 11.1
+     - 22.6
+     - 6.61
+
+7. Ns capacitor cell
+====================
+
+``ns_cell(order, unit, switch)`` draws Ns = order capacitors of one unit
+each with the switches of the low-power integrator's input branch. On
+phase 1 every capacitor is charged between vin and vdac, all in parallel.
+On phase 2 they are stacked in series from vcm to out. The capacitor
+plates are named x (the vin side) and y (the vdac side), and the switches
+are given below. Every switch is the transmission gate of section 2, with
+its half-size dummies on b.
+
+.. list-table:: Switches of the Ns cell
+   :header-rows: 1
+
+   * - Switch
+     - a
+     - b
+     - Clock (NMOS, PMOS)
+   * - cm
+     - vcm
+     - x1
+     - p2d, p2db
+   * - in k
+     - vin
+     - x k
+     - p1d, p1db
+   * - dac k
+     - vdac
+     - y k
+     - p1, p1b
+   * - series k
+     - y k
+     - x k+1
+     - p2d, p2db
+   * - out
+     - y Ns
+     - out
+     - p2, p2b
+
+The vdac switches open first, at the end of p1, and the vin switches
+follow on the delayed p1d. Once every y plate floats, the charge of
+every capacitor is fixed, and the channel charge of the vin switches,
+which depends on the input, lands on the x nodes when they open. On
+phase 2 the out switch opens first (p2), so the charge delivered into
+out is fixed before the vcm and series switches open on p2d. Their
+channel charge, which follows the signal on the stack's middle nodes,
+can then reach no capacitor that still delivers charge.
+
+The first capacitor's x node goes to vcm on phase 2, so the charge that
+its vin switch leaves there is lost to a driven node. The x node of every
+later capacitor joins a floating middle node on phase 2, and about half
+of that switch's charge still reaches out for Ns = 2. Only the switch's
+half-size dummies keep it small. This is the one part of the input
+switches' charge that the sampling order does not remove.
+
+Every bottom plate is on the x side, so out sees the last capacitor's top
+plate and every middle node one bottom and one top plate. A parasitic on
+the last y node is charged from vdac to vcm out of the virtual ground,
+and all of that charge counts, while about half of a middle node's
+parasitic charge reaches out. With the last capacitor's bottom plate on
+y2 the extracted transfer error was 2.28 % at the typical corner, against
+1.89 % with it on x2, both with the earlier signal lines (section 7.2).
+
+The switches sit in one row, three under each capacitor (the capacitor's
+link to vcm or to the capacitor before it, its vin and its vdac switch)
+and the out switch at the end. The clock lines run on Metal3 above the
+switches, and the signal lines on Metal4 between the clock lines and the
+capacitors. The out line is the top one and runs only from the out
+switch to the right edge, so no line of a node that moves on phase 2
+runs beside it. Each switch terminal rises on Metal2 to its signal line, and
+each plate comes down on Metal5 (the top plate through TopMetal1 and a
+TopVia1 clear of the bottom plate). VSS runs on Metal1 and VDD on Metal2
+below the row, joined to every switch's p-tap and n-well ring.
 
 .. list-table:: Ns cell ports
    :header-rows: 1
 
    * - Port
+     - Layer
      - Function
-   * - vin
-     - input
-   * - vdac
-     - DAC level
+   * - vin, vdac
+     - Metal4, left
+     - input and DAC level, sampled on phase 1
    * - vcm
-     - common mode
+     - Metal4, left
+     - common mode, the stack's far end on phase 2
    * - out
-     - to the integrator's virtual ground
-   * - p1, p1b
-     - phase 1 and its complement
-   * - p1d, p1db
-     - delayed phase 1 and its complement
-   * - p2, p2b
-     - phase 2 and its complement
-   * - p2d, p2db
-     - delayed phase 2 and its complement
+     - Metal4, right
+     - to the OTA's virtual ground on phase 2
+   * - p1, p1d, p2, p2d
+     - Metal3, left
+     - phases and their delayed copies (NMOS gates)
+   * - p1b, p1db, p2b, p2db
+     - Metal3, left
+     - complements (PMOS gates)
    * - VDD, VSS
+     - Metal2, Metal1
      - n-well and p-tap rings of the switches
+
+Ns = 1 is refused, because it has no series stack and is the conventional
+integrator's branch. The test cell ns_cap has Ns = 2 and units of
+18.2 um, 499.8 fF at cap_typ. The Ns = 3 cell of the README's example,
+with the same units and the four-finger switch, passed the kit's DRC deck
+and LVS in one scratch ``signoff run --only drc,lvs`` against a netlist
+written from ``switches()`` and ``plates()``. It has no schematic or bench
+and is not signed off.
+
+7.1 Ns cell bench
+-----------------
 
 The devices are given in the following table. Both capacitors are
 cap_cmim units with a side of ns_unit_w from frontend/sizing.py (18.2 um,
@@ -995,7 +1138,7 @@ dummies on b.
      - PLUS y1, MINUS x1
    * - XC2
      - cap_cmim
-     - PLUS x2, MINUS y2
+     - PLUS y2, MINUS x2
    * - XS1, input 1
      - switch
      - a vin, b x1, clk p1d, clkb p1db
@@ -1078,7 +1221,7 @@ charge is 2 x 0.5 V x 999.54 fF / 4 = 249.89 fC. tests/test_benches.py
 computes this value from the levels in the deck and the unit side in the
 sizing code, runs the bench on the schematic netlist in plain ngspice at
 the typical corner and requires q_fc within 3 % of it. The run read
-251.29 fC, 0.56 % above the hand value.
+251.28 fC, 0.56 % above the hand value.
 
 The figures below were run by ``python3 studies/capacitor_benches.py`` on
 the schematic netlist in plain ngspice, as for the array.
@@ -1092,28 +1235,30 @@ the schematic netlist in plain ngspice, as for the array.
      - error_pct
      - Run time (s)
    * - typical (tt, 27 C)
-     - 251.29
+     - 251.28
      - 499.77
-     - 0.561
-     - 2.13
+     - 0.557
+     - 2.39
    * - slow-hot (ss, 85 C)
      - 276.11
      - 549.58
      - 0.482
-     - 2.31
+     - 4.13
    * - fast-cold (ff, -40 C)
-     - 226.45
+     - 226.42
      - 449.98
-     - 0.651
-     - 2.19
+     - 0.636
+     - 2.74
    * - limit
      -
      -
      - 3 max
      -
 
-The schematic moves 0.48 % to 0.65 % more charge than the ideal. The
-excess was not broken down further. The row ns_transfer_error is judged
+The schematic moves 0.48 % to 0.64 % more charge than the ideal. The
+excess was not broken down further. The figures of this section are from
+one run of ``make study-capacitors`` on the schematic with the last
+capacitor's bottom plate on x2. The row ns_transfer_error is judged
 on the extracted cell. ``signoff sim signoff/primitives.toml nscell
 --schematic``, with ns_cap added to [library] in a copy that was not
 committed, gave the same figures to five digits.
@@ -1133,40 +1278,177 @@ table.
    * - 1e-4 (bench)
      - 1e-17
      - 100
-     - 251.287
-     - 2.13
+     - 251.278
+     - 2.39
    * - 1e-3
      - 1e-14 (default)
      - 100
      - 250.965
-     - 2.03
+     - 2.34
    * - 1e-4
      - 1e-14 (default)
      - 100
      - 251.003
-     - 1.97
+     - 2.21
    * - 1e-3
      - 1e-17
      - 100
      - 250.645
-     - 1.97
+     - 2.22
    * - 1e-4
      - 1e-17
      - 200
-     - 251.174
-     - 1.29
+     - 251.159
+     - 1.81
    * - 1e-4
      - 1e-17
      - 50
      - 251.285
-     - 3.99
+     - 6.05
    * - 1e-5
      - 1e-17
      - 100
      - 251.265
-     - 2.41
+     - 2.76
    * - 1e-5
      - 1e-17
      - 20
      - 251.295
-     - 9.85
+     - 11.02
+
+7.2 Schematic against extraction
+--------------------------------
+
+The Ns cell row was measured on the extracted cell, with wire
+resistance, by ``make signoff``. The figures are given below, with the
+limit of ns_transfer_error at 3 % max and the hand value of the charge at
+the typical corner of 249.89 fC.
+
+.. list-table:: Ns cell figures after extraction
+   :header-rows: 1
+
+   * - Corner
+     - q_fc (fC)
+     - cunit_ff
+     - error_pct
+     - Schematic error_pct
+   * - typical
+     - 254.16
+     - 499.77
+     - 1.709
+     - 0.557
+   * - slow-hot
+     - 279.09
+     - 549.58
+     - 1.565
+     - 0.482
+   * - fast-cold
+     - 229.16
+     - 449.98
+     - 1.852
+     - 0.636
+
+The extracted cell moves 2.9 fC (1.15 %) more than the schematic at the
+typical corner. The y2 node has 12.9 fF of wiring to VSS and VDD in the
+extraction, and y2 goes from vdac (1.4 V) to the virtual ground (1.65 V)
+on phase 2, so that stray alone draws 3.2 fC from out, of the size of
+the difference. The extraction also gives the switches' junctions, which
+the schematic lacks. The remainder was not broken down.
+
+Two earlier layouts of the cell were run by the same bench in scratch
+``signoff run`` configurations. With the last capacitor's bottom plate on
+y2 and the out line beside the x1 line, the error was 2.28 % (typical),
+2.09 % (slow-hot) and 2.52 % (fast-cold). With the bottom plate moved to
+x2 it was 1.89, 1.73 and 2.09 %. Moving the out line to the top and
+right gave the figures above.
+
+8. Sign-off state
+=================
+
+The cells below pass the kit's DRC deck, LVS and extraction, and their
+rings pass the ring check, in ``make signoff``. A row of fingers is one
+generated device that holds several schematic devices.
+
+.. list-table:: Test cells
+   :header-rows: 1
+
+   * - Cell
+     - Area (um^2)
+     - Schematic devices
+     - Generated devices
+   * - switch
+     - 98.2
+     - 4
+     - 4
+   * - guard_ptap
+     - 53.6
+     - 1
+     - 1
+   * - guard_nwell
+     - 65.6
+     - 1
+     - 1
+   * - diffpair
+     - 316.9
+     - 3
+     - 1
+   * - mirror
+     - 431.9
+     - 6
+     - 4
+   * - cap_array
+     - 5880.6
+     - 36
+     - 36
+   * - ns_cap
+     - 4558.7
+     - 30
+     - 30
+
+``signoff run signoff/primitives.toml`` ended in SIGNOFF PASS after the
+cap_array and ns_cap rows were met, with no pending row left for the
+primitives. The cap_array and ns_cap figures are in sections 6.2 and 7.2.
+A MIM unit is one generated device, and the ns_cap counts hold its 28 MOS
+of the seven switches and its two units.
+
+The pair and mirror rows were measured on the extracted cells (with wire
+resistance) by the same ``make signoff`` run. The figures are given in
+the following table.
+
+.. list-table:: Pair and mirror rows after extraction
+   :header-rows: 1
+
+   * - Row
+     - typical
+     - slow-hot
+     - fast-cold
+     - Limit
+   * - pair_offset (mV)
+     - 0.00227
+     - 0.00230
+     - 0.00224
+     - 0.5 max
+   * - mirror_error (%)
+     - 0.576
+     - 0.578
+     - 0.592
+     - 2 max
+
+The interdigitated PMOS pair (8 um / 1 um a side, n-well ring), the
+NMOS mirror 1:3 and the array of two capacitors of 5 um units of the
+README's example, an array with inner dummies and an odd capacitor (3, 4
+and 6 units of 9.08 um, 3 by 5 inside its ring), and the Ns = 3 cell
+passed the kit's DRC deck and LVS
+in one ``signoff run --only drc,lvs`` on a scratch configuration, against
+SPICE netlists of their devices placed in build/netlist for that run.
+They are not signed off.
+
+The extracted pair's offset is negative at every corner (offset_signed_mv
+of -0.0023 mV), where the schematic's is nil, so the layout adds about
+2 uV. That is two hundred times under the row.
+
+Devices are placed by their cores, without the n-well that the PMOS
+generator draws 0.62 um past the diffusion, so the two PMOS share one well
+at the normal device gap. Every tap keeps 0.6 um from the core of the
+nearest device. At 0.5 um the kit's deck reports TGO.b, the 0.27 um space
+from the thick-oxide marker to Activ outside it.

@@ -43,17 +43,12 @@ def check_order(order):
 def plates(order):
     """(bottom, top) net of each capacitor, first to last.
 
-    The first capacitor's bottom plate goes to vcm on phase 2 and the
-    last one's to the virtual ground (out), so the floating nodes between
-    capacitors see top plates for Ns = 2. A middle capacitor of a longer
-    stack has both plates on floating nodes, and its bottom plate is on
-    the x side.
+    Every bottom plate is on the x side, so the virtual ground (out) sees
+    the last capacitor's top plate. The bottom plate's parasitic on y Ns
+    would be charged from vdac to vcm out of the virtual ground, while on
+    a middle node about half of its charge reaches out.
     """
-    order = check_order(order)
-    result = []
-    for index in range(1, order + 1):
-        result.append((f"x{index}", f"y{index}"))
-    return result
+    return [(f"x{index}", f"y{index}") for index in range(1, check_order(order) + 1)]
 
 
 def switches(order):

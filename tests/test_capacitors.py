@@ -149,9 +149,9 @@ def test_ns_under_two_or_garbled_is_refused(order):
         nscell.check_order(order)
 
 
-def test_plates_face_the_driven_ends():
-    assert nscell.plates(2) == [("x1", "y1"), ("y2", "x2")]
-    assert nscell.plates(3) == [("x1", "y1"), ("x2", "y2"), ("y3", "x3")]
+def test_every_bottom_plate_is_on_the_x_side():
+    assert nscell.plates(2) == [("x1", "y1"), ("x2", "y2")]
+    assert nscell.plates(3) == [("x1", "y1"), ("x2", "y2"), ("x3", "y3")]
 
 
 def test_switches_of_ns_two():

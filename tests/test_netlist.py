@@ -130,7 +130,7 @@ ARRAY_PORTS = ["cs1_top", "cs1_bot", "cs2_top", "cs2_bot", "ci_top", "ci_bot", "
 NS_PORTS    = ["vin", "vdac", "vcm", "out", "p1", "p1b", "p1d", "p1db",
                "p2", "p2b", "p2d", "p2db", "VDD", "VSS"]
 
-NS_CAPACITORS = {"XC1": ["y1", "x1"], "XC2": ["x2", "y2"]}
+NS_CAPACITORS = {"XC1": ["y1", "x1"], "XC2": ["y2", "x2"]}
 NS_SWITCHES = {
     "XS1": ["vin", "x1", "p1d", "p1db"],
     "XS2": ["vin", "x2", "p1d", "p1db"],

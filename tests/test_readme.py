@@ -28,9 +28,11 @@ def test_readme_example_writes_its_gds(tmp_path):
                             capture_output=True, text=True, timeout=600)
     assert result.returncode == 0, result.stderr
     written = sorted(path.name for path in (tmp_path / "build" / "gds").glob("*.gds"))
-    assert written == ["mirror_3.gds", "pair_p.gds", "ring_ptap.gds", "switch_wide.gds"]
+    assert written == ["caps_small.gds", "mirror_3.gds", "ns3_cap.gds", "pair_p.gds", "ring_ptap.gds",
+                       "switch_wide.gds"]
     assert result.stdout.split() == ["build/gds/switch_wide.gds", "build/gds/ring_ptap.gds",
-                                     "build/gds/pair_p.gds", "build/gds/mirror_3.gds"]
+                                     "build/gds/pair_p.gds", "build/gds/mirror_3.gds",
+                                     "build/gds/caps_small.gds", "build/gds/ns3_cap.gds"]
 
 
 @pytest.mark.parametrize("text", ["no code\n", "```python\na = 1\n```\n```python\nb = 2\n```\n",

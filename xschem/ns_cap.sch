@@ -40,10 +40,10 @@ l="tcleval([set ::size(ns_unit_w)]u)"
 m=1
 spiceprefix=X
 }
-N 350 -30 350 -60 {lab=x2}
-N 350 30 350 60 {lab=y2}
-C {lab_pin.sym} 350 -60 1 1 {name=lC2t sig_type=std_logic lab=x2}
-C {lab_pin.sym} 350 60 3 1 {name=lC2b sig_type=std_logic lab=y2}
+N 350 -30 350 -60 {lab=y2}
+N 350 30 350 60 {lab=x2}
+C {lab_pin.sym} 350 -60 1 1 {name=lC2t sig_type=std_logic lab=y2}
+C {lab_pin.sym} 350 60 3 1 {name=lC2b sig_type=std_logic lab=x2}
 C {switch.sym} 0 300 0 0 {name=XS1}
 N -80 250 -120 250 {lab=vin}
 C {lab_pin.sym} -120 250 0 0 {name=lS1a sig_type=std_logic lab=vin}

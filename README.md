@@ -27,7 +27,7 @@ set-up on a fresh machine and run the work.
 | `make study-switch` | Runs the switch's hand-estimate deck in plain ngspice (Layout primitives of sg13hv, section 2.2) |
 | `make study-dummies` | After `make signoff`, runs the switch bench with and without the dummies (Layout primitives of sg13hv, section 2.1) |
 | `make study-benches` | Runs the pair and mirror benches and the mirror's saturation window on the schematics at the three corners in plain ngspice (Layout primitives of sg13hv, sections 4.1 and 5.1) |
-| `make study-capacitors` | Runs the array and Ns cell benches on the schematics at the three corners in plain ngspice, and the Ns cell bench under other solver settings (Layout primitives of sg13hv, sections 7 and 8) |
+| `make study-capacitors` | Runs the array and Ns cell benches on the schematics at the three corners in plain ngspice, and the Ns cell bench under other solver settings (Layout primitives of sg13hv, sections 6.1 and 7.1) |
 | `make clean` | Removes build/, the venv included |
 
 The Python packages are installed into a virtual environment of the clone,
@@ -66,7 +66,7 @@ built. The limits and corners are locked copies in signoff/*.limits.toml.
 
 | Configuration | Cells | State |
 |---|---|---|
-| signoff/primitives.toml | switch, guard_ptap, guard_nwell, diffpair, mirror | SIGNOFF OPEN: the capacitor array's and the Ns cell's rows wait for their cells |
+| signoff/primitives.toml | switch, guard_ptap, guard_nwell, diffpair, mirror, cap_array, ns_cap | SIGNOFF PASS |
 | signoff/integrator.toml | ota, integrator, integrator_conv | not written yet (pending integrator:*) |
 | signoff/quantizer.toml | comparator, quantizer | not written yet (pending quantizer:*) |
 
@@ -84,9 +84,10 @@ project's own rows. Rows added to the locked list,
 ## Figures
 
 The figures below come from `signoff run signoff/primitives.toml`, as
-written to build/signoff/primitives/spec/values.csv and report.json by the
-run in .ci/run on a clean clone. The switch, the pair and the mirror are
-extracted with wire resistance.
+written to build/signoff/primitives/spec/values.csv, report.json and the
+benches' run logs by the
+run in .ci/run on a clean clone. The switch, the pair, the mirror and the
+Ns cell are extracted with wire resistance, the array with capacitance only.
 
 | Figure | Typical | Slow-hot | Fast-cold | Limit |
 |---|---|---|---|---|
@@ -95,6 +96,9 @@ extracted with wire resistance.
 | switch.injection_mv | 0.137 | 0.093 | 0.211 | 0.25 max (own row) |
 | pair.offset_mv | 0.00227 | 0.00230 | 0.00224 | 0.5 max |
 | mirror.error_pct | 0.576 | 0.578 | 0.592 | 2 max |
+| array.error_pct | 0.115 | 0.105 | 0.128 | 1 max |
+| nscell.error_pct | 1.709 | 1.565 | 1.852 | 3 max |
+| nscell.q_fc | 254.16 | 279.09 | 229.16 | (249.89 by hand at typical) |
 
 | Cell | Area (um^2) |
 |---|---|
@@ -103,6 +107,8 @@ extracted with wire resistance.
 | guard_nwell | 65.6 |
 | diffpair | 316.9 |
 | mirror | 431.9 |
+| cap_array | 5880.6 |
+| ns_cap | 4558.7 |
 
 ## Models and corners
 
@@ -151,7 +157,10 @@ from sg13hv import tcl
 from sg13hv.devices import mos
 from sg13hv.geometry import Rect
 from sg13hv.guard import guard_ring
+from sg13hv.caparray import cap_array
+from sg13hv.mim import mim
 from sg13hv.mirror import cascoded_mirror
+from sg13hv.nscell import ns_cell
 from sg13hv.pair import pair
 from sg13hv.switch import switch
 
@@ -172,12 +181,21 @@ pair_p = pair("sg13_hv_pmos", 8.0, 1.0, 4, "interdigitated", guard="nwell", name
 print(tcl.build(pair_p, "build"))
 mirror_3 = cascoded_mirror("sg13_hv_nmos", 4.0, 2.0, 4.0, 1.0, 3, guard="ptap", name="mirror_3")
 print(tcl.build(mirror_3, "build"))
+
+# Two capacitors of 2 and 4 units of 5 um, and an Ns = 3 cell of 18.2 um units
+caps = cap_array(mim(5.0), [("a", 2), ("b", 4)], name="caps_small")
+print(tcl.build(caps, "build"))
+ns3 = ns_cell(3, mim(18.2), wide, name="ns3_cap")
+print(tcl.build(ns3, "build"))
 ```
 
 Each dummy must have the model, finger width and length of its main
 device and half its fingers, or `switch` refuses it. `pair` takes each
 side's total width and finger count, and `cascoded_mirror` the reference
-devices' widths and a whole-number ratio up to 8.
+devices' widths and a whole-number ratio up to 8. `mim` takes the side of
+a square unit, `cap_array` a list of capacitors as names and unit counts
+(ports NAME_top and NAME_bot, the bottom plate on Metal5), and `ns_cell`
+Ns of at least 2, the unit and a drawn switch that it repeats.
 
 ## Tools and packages
 
@@ -193,7 +211,7 @@ doc/tools.rst.
 
 | Folder | Contents |
 |---|---|
-| sg13hv/ | Layout library: cell, Magic Tcl writer and runner, hv MOS wrappers, guard rings, switch, differential pair, cascoded mirror |
+| sg13hv/ | Layout library: cell, Magic Tcl writer and runner, hv MOS and MIM wrappers, guard rings, switch, differential pair, cascoded mirror, unit-capacitor array, Ns cell |
 | frontend/ | Sizing source, netlister, test cells and the layout build |
 | xschem/ | Symbols and schematics |
 | benches/ | ngspice benches that signoff runs |
