@@ -1320,7 +1320,7 @@ table.
 --------------------------------
 
 The Ns cell row was measured on the extracted cell, with wire
-resistance, by ``make signoff``. The figures are given below, with the
+resistance, by the run of .ci/run on a clean clone. The figures are given below, with the
 limit of ns_transfer_error at 3 % max and the hand value of the charge at
 the typical corner of 249.89 fC.
 
@@ -1333,21 +1333,25 @@ the typical corner of 249.89 fC.
      - error_pct
      - Schematic error_pct
    * - typical
-     - 254.16
+     - 254.14
      - 499.77
-     - 1.709
+     - 1.704
      - 0.557
    * - slow-hot
-     - 279.09
+     - 279.08
      - 549.58
-     - 1.565
+     - 1.561
      - 0.482
    * - fast-cold
-     - 229.16
+     - 229.19
      - 449.98
-     - 1.852
+     - 1.868
      - 0.636
 
+Three runs of the same layout (two of ``make signoff`` and the CI run)
+gave error_pct within 0.03 % of each other at each corner (1.704 to
+1.709 % at typical). Magic's resistance extraction gave the same layout
+a different wire-resistance network in each build (Tool behaviour, 9.8).
 The extracted cell moves 2.9 fC (1.15 %) more than the schematic at the
 typical corner. The y2 node has 12.9 fF of wiring to VSS and VDD in the
 extraction, and y2 goes from vdac (1.4 V) to the virtual ground (1.65 V)

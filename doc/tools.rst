@@ -695,3 +695,14 @@ configurations of each cell, with netlists placed in build/netlist.
      - new
      - ``signoff extract`` on cap_array, capacitors read from
        build/extracted/cap_array.spice
+   * - 9.8
+     - Two builds of the same Tcl gave extracted netlists of ns_cap with
+       the same capacitors but a different wire-resistance network (75
+       resistor lines differ in their nodes or values, for example the
+       out and vcm lines). The Ns cell's transfer error moved by up to
+       0.024 % (absolute) at one corner between three builds, where the
+       array, extracted with capacitance only, repeated to all digits.
+       The MIM cells kept their names between builds.
+     - new
+     - ``make signoff`` twice and .ci/run on a clean clone, values.csv
+       and build/signoff/primitives/netlists/ns_cap.spice compared

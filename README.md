@@ -97,8 +97,8 @@ Ns cell are extracted with wire resistance, the array with capacitance only.
 | pair.offset_mv | 0.00227 | 0.00230 | 0.00224 | 0.5 max |
 | mirror.error_pct | 0.576 | 0.578 | 0.592 | 2 max |
 | array.error_pct | 0.115 | 0.105 | 0.128 | 1 max |
-| nscell.error_pct | 1.709 | 1.565 | 1.852 | 3 max |
-| nscell.q_fc | 254.16 | 279.09 | 229.16 | (249.89 by hand at typical) |
+| nscell.error_pct | 1.704 | 1.561 | 1.868 | 3 max |
+| nscell.q_fc | 254.14 | 279.08 | 229.19 | (249.89 by hand at typical) |
 
 | Cell | Area (um^2) |
 |---|---|
