@@ -211,6 +211,16 @@ def _rise(cell, x, y_row, y):
     cell.via("via6", x, y)
 
 
+def _side_lines(cell, layer, places, width, span, nets):
+    """A vertical side line of each capacitor's net; returns a port at each one's foot."""
+    ports = {}
+    for x, net in zip(places, nets):
+        if net != DUMMY:
+            side = cell.paint(layer, Rect(x - width // 2, span[0], x + width // 2, span[1]))
+            ports[net] = Rect(side.x0, side.y0, side.x1, side.y0 + width)
+    return ports
+
+
 def pitches(unit, lines, pitch=None):
     """Column and row pitch in nm of an array whose rows carry LINES lines.
 
@@ -297,13 +307,7 @@ def cap_array(unit, capacitors, pitch=None, name="cap_array", kit=KIT, root="bui
     # Top plates: TopMetal2 lines, TopMetal1 side lines on the left
     top_sides = [-half - TM1_B - TOP_VIA // 2 - index * (TOP_VIA + TM1_B) for index in range(len(nets))]
     top_span = (bottom_row + top_offsets[0] - TOP_LINE // 2, top_row + top_offsets[-1] + TOP_LINE // 2)
-    top_ports = {}
-    for index, net in enumerate(nets):
-        if net == DUMMY:
-            continue
-        x = top_sides[index]
-        side = cell.paint("metal6", Rect(x - TOP_VIA // 2, top_span[0], x + TOP_VIA // 2, top_span[1]))
-        top_ports[net] = Rect(side.x0, side.y0, side.x1, side.y0 + TOP_VIA)
+    top_ports = _side_lines(cell, "metal6", top_sides, TOP_VIA, top_span, nets)
     for row in active:
         y_row = centre(row, 0)[1]
         for index, net in enumerate(nets):
@@ -323,13 +327,7 @@ def cap_array(unit, capacitors, pitch=None, name="cap_array", kit=KIT, root="bui
                     for index in range(len(nets))]
     bottom_span = (bottom_row + bottom_offsets[0] - BOTTOM_LINE // 2 - END_CAP,
                    top_row + bottom_offsets[-1] + BOTTOM_LINE // 2 + END_CAP)
-    bottom_ports = {}
-    for index, net in enumerate(nets):
-        if net == DUMMY:
-            continue
-        x = bottom_sides[index]
-        side = cell.paint("metal3", Rect(x - SIDE_VIA // 2, bottom_span[0], x + SIDE_VIA // 2, bottom_span[1]))
-        bottom_ports[net] = Rect(side.x0, side.y0, side.x1, side.y0 + SIDE_VIA)
+    bottom_ports = _side_lines(cell, "metal3", bottom_sides, SIDE_VIA, bottom_span, nets)
     for row in active:
         y_row = centre(row, 0)[1]
         for index, net in enumerate(nets):

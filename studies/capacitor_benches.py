@@ -1,23 +1,14 @@
 # ------------------------------------------------------------------
 # capacitor_benches.py   array and Ns cell benches on the schematics
 # ------------------------------------------------------------------
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
-from ngspice_run import StudyError, run
+from ngspice_run import CORNERS, StudyError, netlist_text, simulate
 
 ROOT    = Path(__file__).resolve().parent.parent
-NETLIST = ROOT / "build" / "netlist"
 STUDY   = ROOT / "build" / "study" / "capacitor_benches"
-
-# Process, temperature and the cap and res sections
-CORNERS = {
-    "typical":   ("tt", 27, "typ"),
-    "slow_hot":  ("ss", 85, "wcs"),
-    "fast_cold": ("ff", -40, "bcs"),
-}
 
 BENCHES = {
     "array":  ("cap_array", ["error_pct", "cs1_ff", "cs2_ff", "ci_ff"]),
@@ -39,35 +30,6 @@ NS_VARIANTS = {
 }
 
 
-def simulate(name, deck, cells, corner, figures):
-    """Run DECK on the CELLS netlist text at CORNER; return its figures and the run time."""
-    process, temp, passive = CORNERS[corner]
-    folder = STUDY / name / corner
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / "cells.spice").write_text(cells)
-
-    # Header lines as signoff writes them, then the deck less its title
-    title, _, body = deck.partition("\n")
-    header = [f"* {title} at {process}, 3.3 V, {temp} C",
-              f".lib cornerMOShv.lib mos_{process}",
-              f".lib cornerCAP.lib cap_{passive}",
-              f".lib cornerRES.lib res_{passive}",
-              f".temp {temp}",
-              ".param vdd=3.3",
-              ".include cells.spice"]
-    (folder / "run.sp").write_text("\n".join(header) + "\n" + body)
-    return run(folder, figures)
-
-
-def netlist_text(cell):
-    path = NETLIST / f"{cell}.spice"
-    if not path.is_file():
-        raise StudyError(f"no {path}; run python3 -m frontend.netlist {cell}")
-    return path.read_text()
-
-
 def replaced(deck, old, new):
     if deck.count(old) != 1:
         raise StudyError(f"'{old}' is not in benches/nscell.sp exactly once")
@@ -82,14 +44,14 @@ def main():
     rows = []
     for name, (_, figures) in BENCHES.items():
         for corner in CORNERS:
-            values, seconds = simulate(name, decks[name], cells[name], corner, figures)
+            values, seconds = simulate(STUDY / name / corner, decks[name], cells[name], corner, figures)
             rows.append((name, corner, values, seconds))
 
     # Ns cell bench under other solver settings, typical corner
     variants = []
     for number, (label, (options, step)) in enumerate(NS_VARIANTS.items()):
         deck = replaced(replaced(decks["nscell"], NS_OPTIONS, options), NS_STEP, step)
-        values, seconds = simulate(f"nscell_solver_{number}", deck, cells["nscell"], "typical", ["q_fc"])
+        values, seconds = simulate(STUDY / f"nscell_solver_{number}" / "typical", deck, cells["nscell"], "typical", ["q_fc"])
         variants.append((label, values["q_fc"], seconds))
 
     for name, corner, values, seconds in rows:

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 import os
 import re
+import shutil
 import subprocess
 import time
 from pathlib import Path
@@ -42,3 +43,47 @@ def run(folder, figures, deck="run.sp"):
     if missing:
         raise StudyError(f"{folder}: no {', '.join(missing)}")
     return {figure: values[figure] for figure in figures}, seconds
+
+
+# ==================================================================
+# Schematic runs at the locked corners
+# ==================================================================
+
+ROOT    = Path(__file__).resolve().parent.parent
+NETLIST = ROOT / "build" / "netlist"
+
+# Process, temperature and the cap and res sections
+CORNERS = {
+    "typical":   ("tt", 27, "typ"),
+    "slow_hot":  ("ss", 85, "wcs"),
+    "fast_cold": ("ff", -40, "bcs"),
+}
+
+
+def netlist_text(cell):
+    path = NETLIST / f"{cell}.spice"
+    if not path.is_file():
+        raise StudyError(f"no {path}; run python3 -m frontend.netlist {cell}")
+    return path.read_text()
+
+
+def simulate(folder, deck, cells, corner, figures, parameters=""):
+    """Run DECK on the CELLS netlist text at CORNER in FOLDER; return its figures and the run time."""
+    process, temp, passive = CORNERS[corner]
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text(cells)
+
+    # Header lines as signoff writes them, then the deck less its title
+    title, _, body = deck.partition("\n")
+    header = [f"* {title} at {process}, 3.3 V, {temp} C",
+              f".lib cornerMOShv.lib mos_{process}",
+              f".lib cornerCAP.lib cap_{passive}",
+              f".lib cornerRES.lib res_{passive}",
+              f".temp {temp}",
+              f".param vdd=3.3 {parameters}".rstrip(),
+              ".include cells.spice"]
+    (folder / "run.sp").write_text("\n".join(header) + "\n" + body)
+    return run(folder, figures)

@@ -2,50 +2,14 @@
 # primitive_benches.py   pair and mirror benches on the schematics
 # ------------------------------------------------------------------
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
-from ngspice_run import StudyError, run
+from ngspice_run import CORNERS, StudyError, netlist_text, simulate
 
 ROOT    = Path(__file__).resolve().parent.parent
-NETLIST = ROOT / "build" / "netlist"
 STUDY   = ROOT / "build" / "study" / "primitive_benches"
-
-CORNERS = {
-    "typical":   ("tt", 27),
-    "slow_hot":  ("ss", 85),
-    "fast_cold": ("ff", -40),
-}
-
-
-def simulate(name, deck, cells, corner, figures, parameters=""):
-    """Run DECK on the CELLS netlist text at CORNER; return its figures and the run time."""
-    process, temp = CORNERS[corner]
-    folder = STUDY / name / corner
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / "cells.spice").write_text(cells)
-
-    # Header lines as signoff writes them, then the deck less its title
-    title, _, body = deck.partition("\n")
-    header = [f"* {title} at {process}, 3.3 V, {temp} C",
-              f".lib cornerMOShv.lib mos_{process}",
-              f".temp {temp}",
-              f".param vdd=3.3 {parameters}".rstrip(),
-              ".include cells.spice"]
-    (folder / "run.sp").write_text("\n".join(header) + "\n" + body)
-    return run(folder, figures)
-
-
-def netlist_text(cell):
-    path = NETLIST / f"{cell}.spice"
-    if not path.is_file():
-        raise StudyError(f"no {path}; run python3 -m frontend.netlist {cell}")
-    return path.read_text()
-
 
 # Planted gate offset
 # A source in series with device a's gate moves the balance to exactly
@@ -75,15 +39,15 @@ def main():
     # Benches at the three corners
     rows = []
     for corner in CORNERS:
-        values, seconds = simulate("pair", pair_deck, pair_cells, corner, ["offset_mv"])
+        values, seconds = simulate(STUDY / "pair" / corner, pair_deck, pair_cells, corner, ["offset_mv"])
         rows.append(("pair", corner, "offset_mv", values["offset_mv"], seconds))
-        values, seconds = simulate("mirror", mirror_deck, mirror_cells, corner, ["error_pct"])
+        values, seconds = simulate(STUDY / "mirror" / corner, mirror_deck, mirror_cells, corner, ["error_pct"])
         rows.append(("mirror", corner, "error_pct", values["error_pct"], seconds))
 
     # Pair bench on planted offsets, typical corner
     for offset in ("20m", "-20m", "5u"):
         name = f"pair_planted_{offset}"
-        values, seconds = simulate(name, pair_deck, planted(pair_cells, offset), "typical",
+        values, seconds = simulate(STUDY / name / "typical", pair_deck, planted(pair_cells, offset), "typical",
                                    ["offset_mv", "offset_signed_mv"])
         rows.append((name, "typical", "offset_signed_mv", values["offset_signed_mv"], seconds))
 
@@ -93,7 +57,7 @@ def main():
               "margin_m1", "margin_m2", "margin_m3", "margin_m4"]
     found = {}
     for corner in CORNERS:
-        found[corner], _ = simulate("mirror_window", window_deck, mirror_cells, corner, window,
+        found[corner], _ = simulate(STUDY / "mirror_window" / corner, window_deck, mirror_cells, corner, window,
                                     parameters=mirror_bias(mirror_deck))
 
     print(f"{'run':<22} {'corner':<10} {'figure':<17} {'value':>14} {'time (s)':>9}")

@@ -549,40 +549,6 @@ def test_mirror_range_cut_short_prints_nothing(tmp_path):
 
 
 # ------------------------------------------------------------------
-# Missing and garbled stand-ins of the pair and mirror
-# ------------------------------------------------------------------
-STANDINS = {"pair": (PAIR_DECK, PAIR_STANDIN, PAIR_FIGURES),
-            "mirror": (MIRROR_DECK, MIRROR_STANDIN, MIRROR_FIGURES)}
-
-
-@pytest.mark.parametrize("bench", STANDINS)
-@pytest.mark.parametrize("garble", [
-    lambda text: text[:len(text) // 2],
-    lambda text: text.replace(".ends", ".end"),
-    lambda text: text.replace(" I = ", " I = (", 1),
-    lambda text: "",
-], ids=["cut", "no_ends", "unbalanced", "empty"])
-def test_garbled_primitive_standin_fails(bench, garble, tmp_path):
-    deck, path, figures = STANDINS[bench]
-    text = path.read_text()
-    garbled = garble(text)
-    assert garbled != text
-    standin = tmp_path / "garbled.sp"
-    standin.write_text(garbled)
-    with pytest.raises(BenchError, match="ngspice error"):
-        run_bench(deck.read_text(), standin, tmp_path, figures)
-    log = (tmp_path / "bench.log").read_text()
-    assert not any(f"{name} = " in log for name in figures)
-
-
-@pytest.mark.parametrize("bench", STANDINS)
-def test_missing_primitive_standin_fails(bench, tmp_path):
-    deck, _, figures = STANDINS[bench]
-    with pytest.raises(BenchError, match="ngspice error .*include file"):
-        run_bench(deck.read_text(), tmp_path / "no_such_standin.sp", tmp_path, figures)
-
-
-# ------------------------------------------------------------------
 # Array bench
 # ------------------------------------------------------------------
 ARRAY_DECK    = BENCHES / "array.sp"
@@ -859,23 +825,22 @@ def test_ns_schematic_run_without_kit_fails(tmp_path, monkeypatch):
 
 
 # ------------------------------------------------------------------
-# Missing and garbled stand-ins of the array and the Ns cell
+# Missing and garbled stand-ins
 # ------------------------------------------------------------------
-CAPACITOR_STANDINS = {"array": (ARRAY_DECK, ARRAY_STANDIN, ARRAY_FIGURES),
-                      "nscell": (NS_DECK, NS_STANDIN, NS_FIGURES)}
+# Each with the text whose first copy an unbalanced bracket replaces
+STANDINS = {"pair":   (PAIR_DECK, PAIR_STANDIN, PAIR_FIGURES, (" I = ", " I = (")),
+            "mirror": (MIRROR_DECK, MIRROR_STANDIN, MIRROR_FIGURES, (" I = ", " I = (")),
+            "array":  (ARRAY_DECK, ARRAY_STANDIN, ARRAY_FIGURES, ("{", "{(")),
+            "nscell": (NS_DECK, NS_STANDIN, NS_FIGURES, ("{", "{("))}
 
 
-@pytest.mark.parametrize("bench", CAPACITOR_STANDINS)
-@pytest.mark.parametrize("garble", [
-    lambda text: text[:len(text) // 2],
-    lambda text: text.replace(".ends", ".end"),
-    lambda text: text.replace("{", "{(", 1),
-    lambda text: "",
-], ids=["cut", "no_ends", "unbalanced", "empty"])
-def test_garbled_capacitor_standin_fails(bench, garble, tmp_path):
-    deck, path, figures = CAPACITOR_STANDINS[bench]
+@pytest.mark.parametrize("bench", STANDINS)
+@pytest.mark.parametrize("garble", ["cut", "no_ends", "unbalanced", "empty"])
+def test_garbled_cell_standin_fails(bench, garble, tmp_path):
+    deck, path, figures, (old, new) = STANDINS[bench]
     text = path.read_text()
-    garbled = garble(text)
+    garbled = {"cut": text[:len(text) // 2], "no_ends": text.replace(".ends", ".end"),
+               "unbalanced": text.replace(old, new, 1), "empty": ""}[garble]
     assert garbled != text
     standin = tmp_path / "garbled.sp"
     standin.write_text(garbled)
@@ -885,8 +850,8 @@ def test_garbled_capacitor_standin_fails(bench, garble, tmp_path):
     assert not any(f"{name} = " in log for name in figures)
 
 
-@pytest.mark.parametrize("bench", CAPACITOR_STANDINS)
-def test_missing_capacitor_standin_fails(bench, tmp_path):
-    deck, _, figures = CAPACITOR_STANDINS[bench]
+@pytest.mark.parametrize("bench", STANDINS)
+def test_missing_cell_standin_fails(bench, tmp_path):
+    deck, _, figures, _ = STANDINS[bench]
     with pytest.raises(BenchError, match="ngspice error .*include file"):
         run_bench(deck.read_text(), tmp_path / "no_such_standin.sp", tmp_path, figures)
