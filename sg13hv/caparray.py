@@ -5,7 +5,6 @@ import math
 import re
 
 from .cell import VIA_LAYERS, Cell
-from .devices import DeviceError
 from .geometry import Rect, centered
 from .guard import RING_WIDTH, guard_ring
 from .kit import KIT
@@ -156,7 +155,7 @@ def centroid(layout, name):
     cells = [(row, column) for row, line in enumerate(layout) for column, cell in enumerate(line)
              if cell == name]
     if not cells:
-        raise DeviceError(f"no unit of {name} in the array")
+        raise ArrayError(f"no unit of {name} in the array")
     return (sum(row for row, _ in cells) / len(cells), sum(column for _, column in cells) / len(cells))
 
 
@@ -255,9 +254,9 @@ def cap_array(unit, capacitors, pitch=None, name="cap_array", kit=KIT, root="bui
     plates of every dummy are on VSS.
 
     Ports: NAME_top (TopMetal1) and NAME_bot (Metal3) of every capacitor,
-    and VSS. NAME_bot is the Metal5 bottom plate, which faces the
-    substrate with about 1 % of the unit's capacitance, so it belongs on
-    the low-impedance node; NAME_top is the top plate (PLUS of cap_cmim).
+    and VSS. NAME_bot is the Metal5 bottom plate (MINUS of cap_cmim),
+    which faces the substrate and belongs on the low-impedance node.
+    NAME_top is the top plate (PLUS).
     """
     capacitors = check_capacitors(capacitors)
     grid_layout = ringed(placement(capacitors))
