@@ -53,7 +53,7 @@ CI runs `bash .ci/run`, which installs the system packages it uses (make,
 and python3-venv where `python3 -m venv` fails without it), runs `make
 test` and `make signoff`, and prints signoff/pending at the end. On a
 clean clone, with the venv made and its packages fetched from PyPI, one
-run took 72 s on the development machine (8 cores), against a limit of 60
+run took 68 s on the development machine (8 cores), against a limit of 60
 minutes.
 
 ## Sign-off
@@ -99,6 +99,11 @@ Ns cell are extracted with wire resistance, the array with capacitance only.
 | array.error_pct | 0.115 | 0.105 | 0.128 | 1 max |
 | nscell.error_pct | 1.704 | 1.561 | 1.868 | 3 max |
 | nscell.q_fc | 254.14 | 279.08 | 229.19 | (249.89 by hand at typical) |
+
+The Ns cell's figures scatter by up to 0.03 % (absolute) between builds
+of the same layout, because Magic's resistance extraction gives it a
+different wire network in each build (Tool behaviour, 9.8). The later CI
+run read nscell.error_pct of 1.708, 1.564 and 1.845 %.
 
 | Cell | Area (um^2) |
 |---|---|
