@@ -1,10 +1,11 @@
 # ------------------------------------------------------------------
 # caparray.py   common-centroid MIM unit array with dummy ring
 # ------------------------------------------------------------------
-import math
 import re
 
 from .cell import VIA_LAYERS, Cell
+from .devices import DeviceError
+from .devices import _nanometres as nanometres
 from .geometry import Rect, centered
 from .guard import RING_WIDTH, guard_ring
 from .kit import KIT
@@ -198,9 +199,10 @@ def _offsets(count, pitch):
 
 
 def _nanometres(value, what):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise ArrayError(f"{what} {value!r} is not a number of micrometres")
-    return round(value * 1000)
+    try:
+        return nanometres(value, what)
+    except DeviceError as error:
+        raise ArrayError(str(error)) from error
 
 
 def _rise(cell, x, y_row, y):

@@ -4,7 +4,7 @@
 import math
 from dataclasses import dataclass
 
-from .devices import DeviceError, _check_number
+from .devices import DeviceError, _check_number, _nanometres
 from .geometry import Rect, bounding
 from .kit import KIT, check_kit
 
@@ -76,13 +76,7 @@ class Mim:
 def mim(side, kit=KIT):
     """A square unit of SIDE um."""
     check_kit(kit)
-    _check_number(side, "MIM side")
-    if not math.isfinite(side):
-        raise DeviceError(f"MIM side {side} um is not a number")
-    nanometres = round(side * 1000)
-    if abs(side * 1000 - nanometres) > 1e-6:
-        raise DeviceError(f"MIM side {side} um is not a whole number of nanometres")
-    return Mim(nanometres)
+    return Mim(_nanometres(side, "MIM side"))
 
 
 def side_for(capacitance_ff):
