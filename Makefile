@@ -8,12 +8,13 @@ KIT          = $(PDK_ROOT)/ihp-sg13g2
 KIT_FILES    = libs.tech/magic/ihp-sg13g2.magicrc libs.tech/xschem/xschemrc
 KIT_FOLDERS  = libs.tech/ngspice/models
 CELLS       ?= switch guard_ptap guard_nwell diffpair mirror cap_array ns_cap
+SCHEMATICS  ?= $(CELLS) ota
 RING_CELLS  ?= switch guard_ptap guard_nwell diffpair mirror ns_cap
 CONFIGS     ?= $(wildcard signoff/*.toml)
 SIGNOFF      = $(filter-out %.limits.toml,$(CONFIGS))
 STUDY        = build/study
 
-.PHONY: all setup tools sizes netlist layout rings signoff test study-switch study-dummies study-benches study-capacitors clean
+.PHONY: all setup tools sizes netlist layout rings signoff test study-switch study-dummies study-benches study-capacitors study-devices study-ota clean
 
 all: signoff
 
@@ -48,7 +49,7 @@ sizes: setup
 	$(PYTHON) -m frontend.sizing build/sizes.tcl
 
 netlist: sizes
-	$(PYTHON) -m frontend.netlist $(CELLS)
+	$(PYTHON) -m frontend.netlist $(SCHEMATICS)
 
 layout: setup
 	$(PYTHON) -m frontend.layout $(CELLS)
@@ -95,6 +96,17 @@ study-benches: setup
 study-capacitors: setup
 	$(PYTHON) -m frontend.netlist cap_array ns_cap
 	$(PYTHON) studies/capacitor_benches.py
+
+# hv MOS gm/ID, gate capacitance and flicker table at the three corners
+study-devices: setup
+	$(PYTHON) studies/gmid.py
+
+# OTA benches on the schematic at the three corners, the half-width pair
+# at slow-hot, and the sizing code's predictions beside them
+study-ota: setup
+	$(PYTHON) -m frontend.netlist ota
+	$(PYTHON) -m frontend.sizing --report
+	$(PYTHON) studies/ota_benches.py
 
 clean:
 	rm -rf build

@@ -706,3 +706,61 @@ configurations of each cell, with netlists placed in build/netlist.
      - new
      - ``make signoff`` twice and .ci/run on a clean clone, values.csv
        and build/signoff/primitives/netlists/ns_cap.spice compared
+
+
+10. Found while sizing the OTA
+==============================
+
+The facts below were found while the OTA was sized in plain ngspice and
+its benches were run through ``signoff run signoff/integrator.toml``.
+
+.. list-table:: Facts from the OTA schematic
+   :header-rows: 1
+   :widths: 6 60 10 24
+
+   * - No.
+     - Fact
+     - Status
+     - Found by
+   * - 10.1
+     - In a hand-written deck, ``w={win}u`` with ``.param win=40`` is
+       not 40 um. The suffix after the braces is dropped, so the kit's
+       subcircuit got a 40 m wide device, and its virtual ground looked
+       like 36 ohm to an AC current. ``w={win*1e-6}`` is right. xschem's
+       netlists are unaffected, because tcleval writes ``w=40u``.
+     - new
+     - an AC current into the virtual ground of a hand-written OTA deck
+   * - 10.2
+     - The OSDI PSP model of sg13_hv_nmos and sg13_hv_pmos gives the
+       saturation margin as the operating-point value ``vsat`` (Vds less
+       ``vdss``), reached as ``@n.xo.xm10.nsg13_hv_nmos[vsat]`` for
+       device XM10 of instance xo. It was used to set the cascode bias
+       diodes, with every device at least 0.1 V in saturation at the three
+       corners.
+     - new
+     - ``show`` on one device after ``op``
+   * - 10.3
+     - A transient of the phase-2 network with a 1e12 H inductor from
+       each output to its virtual ground ran cleanly once the stack was
+       driven through a series resistance. Driven straight from a PWL
+       voltage source, the first time point failed with "Timestep too
+       small" at that source's branch. That deck still held the 40 m
+       devices of 10.1, and the committed benches drive the stack with
+       no resistance and run, so the failure was not isolated further.
+     - new
+     - the first hand-written step deck
+   * - 10.4
+     - signoff's row ``integrator:*`` in the pending list is refused as
+       covering nothing by itself. Each failing row needs its own key
+       (``integrator:spec:loop_gain`` and so on), and a bench that no row
+       uses is not run, so the OTA's step and noise benches need rows of
+       their own to be run at all.
+     - new
+     - ``signoff run signoff/integrator.toml``
+   * - 10.5
+     - Until the OTA has a layout, each row on it fails as "ota has no
+       layout yet; met on the schematic", while its item ROW/schematic
+       carries the schematic's figure and passes. values.csv marks those
+       figures with the netlist ``schematic``.
+     - new
+     - ``signoff run signoff/integrator.toml -v``

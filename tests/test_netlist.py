@@ -36,20 +36,47 @@ def test_switch_ports_and_sizes():
         assert int(devices[name]["ng"]) == sizes[f"{key}_fingers"]
 
 
-# Pair and mirror: ports, then each device's nets and size keys
+# Pair, mirror and OTA: ports, then each device's nets, model and size keys
+NMOS = "sg13_hv_nmos"
+PMOS = "sg13_hv_pmos"
+
 PRIMITIVES = {
     "diffpair": (["ga", "gb", "da", "db", "s", "VSS"], {
-        "XM1": (["da", "ga", "s", "VSS"], "pair"),
-        "XM2": (["db", "gb", "s", "VSS"], "pair"),
-        "XM3": (["s", "s", "s", "VSS"], "pair_dummy"),
+        "XM1": (["da", "ga", "s", "VSS"], NMOS, "pair"),
+        "XM2": (["db", "gb", "s", "VSS"], NMOS, "pair"),
+        "XM3": (["s", "s", "s", "VSS"], NMOS, "pair_dummy"),
     }),
     "mirror": (["ref", "out", "casc", "VSS"], {
-        "XM1": (["mr", "ref", "VSS", "VSS"], "mirror_ref"),
-        "XM2": (["mo", "ref", "VSS", "VSS"], "mirror_out"),
-        "XM3": (["ref", "casc", "mr", "VSS"], "cascode_ref"),
-        "XM4": (["out", "casc", "mo", "VSS"], "cascode_out"),
-        "XM5": (["VSS", "VSS", "VSS", "VSS"], "mirror_dummy"),
-        "XM6": (["mo", "mo", "mo", "VSS"], "cascode_dummy"),
+        "XM1": (["mr", "ref", "VSS", "VSS"], NMOS, "mirror_ref"),
+        "XM2": (["mo", "ref", "VSS", "VSS"], NMOS, "mirror_out"),
+        "XM3": (["ref", "casc", "mr", "VSS"], NMOS, "cascode_ref"),
+        "XM4": (["out", "casc", "mo", "VSS"], NMOS, "cascode_out"),
+        "XM5": (["VSS", "VSS", "VSS", "VSS"], NMOS, "mirror_dummy"),
+        "XM6": (["mo", "mo", "mo", "VSS"], NMOS, "cascode_dummy"),
+    }),
+    "ota": (["inp", "inn", "outp", "outn", "cmc", "cmbias", "ibias", "VDD", "VSS"], {
+        "XM1":  (["sumn", "inp", "tail", "VSS"],   NMOS, "ota_in"),
+        "XM2":  (["sump", "inn", "tail", "VSS"],   NMOS, "ota_in"),
+        "XM3":  (["tailm", "ibias", "VSS", "VSS"], NMOS, "ota_tail"),
+        "XM4":  (["tail", "vbnc", "tailm", "VSS"], NMOS, "ota_tailc"),
+        "XM5":  (["sumn", "cmc", "VDD", "VDD"],    PMOS, "ota_src"),
+        "XM6":  (["sump", "cmc", "VDD", "VDD"],    PMOS, "ota_src"),
+        "XM7":  (["outn", "vbpc", "sumn", "VDD"],  PMOS, "ota_srcc"),
+        "XM8":  (["outp", "vbpc", "sump", "VDD"],  PMOS, "ota_srcc"),
+        "XM9":  (["outn", "vbnc", "nsn", "VSS"],   NMOS, "ota_sinkc"),
+        "XM10": (["outp", "vbnc", "nsp", "VSS"],   NMOS, "ota_sinkc"),
+        "XM11": (["nsn", "ibias", "VSS", "VSS"],   NMOS, "ota_sink"),
+        "XM12": (["nsp", "ibias", "VSS", "VSS"],   NMOS, "ota_sink"),
+        "XM13": (["ibias", "vbnc", "nb", "VSS"],   NMOS, "ota_refc"),
+        "XM14": (["nb", "ibias", "VSS", "VSS"],    NMOS, "ota_ref"),
+        "XM15": (["vbnc", "vbnc", "VSS", "VSS"],   NMOS, "ota_vbnc"),
+        "XM16": (["vbnc", "cmbias", "VDD", "VDD"], PMOS, "ota_pfeed"),
+        "XM17": (["cmbias", "vbnc", "nl", "VSS"],  NMOS, "ota_nlegc"),
+        "XM18": (["nl", "ibias", "VSS", "VSS"],    NMOS, "ota_nleg"),
+        "XM19": (["cmbias", "vbpc", "pr", "VDD"],  PMOS, "ota_prefc"),
+        "XM20": (["pr", "cmbias", "VDD", "VDD"],   PMOS, "ota_pref"),
+        "XM21": (["vbpc", "vbpc", "VDD", "VDD"],   PMOS, "ota_vbpc"),
+        "XM22": (["vbpc", "ibias", "VSS", "VSS"],  NMOS, "ota_nfeed"),
     }),
 }
 
@@ -64,10 +91,10 @@ def test_primitive_ports_and_sizes(cell):
     sizes = sizing.sizes()
     devices = {line.split()[0]: line.split() for line in lines if line.startswith("XM")}
     assert devices.keys() == expected.keys()
-    for name, (nets, key) in expected.items():
+    for name, (nets, model, key) in expected.items():
         fields = devices[name]
         assert fields[1:5] == nets, name
-        assert fields[5] == "sg13_hv_nmos"
+        assert fields[5] == model, name
         values = dict(field.split("=") for field in fields[6:])
         assert number(values["w"]) == pytest.approx(sizes[f"{key}_w"])
         assert number(values["l"]) == pytest.approx(sizes[f"{key}_l"])

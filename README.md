@@ -28,6 +28,8 @@ set-up on a fresh machine and run the work.
 | `make study-dummies` | After `make signoff`, runs the switch bench with and without the dummies (Layout primitives of sg13hv, section 2.1) |
 | `make study-benches` | Runs the pair and mirror benches and the mirror's saturation window on the schematics at the three corners in plain ngspice (Layout primitives of sg13hv, sections 4.1 and 5.1) |
 | `make study-capacitors` | Runs the array and Ns cell benches on the schematics at the three corners in plain ngspice, and the Ns cell bench under other solver settings (Layout primitives of sg13hv, sections 6.1 and 7.1) |
+| `make study-devices` | Measures the hv MOS table (gm/ID, gate capacitance, flicker) at the three corners and writes studies/hv_devices.csv, which the sizing code reads |
+| `make study-ota` | Prints the sizing report, and runs the OTA's loop, step and noise benches on its schematic at the three corners and with a half-width input pair (Integrator sizing and the OTA schematic, sections 2.3 to 2.5) |
 | `make clean` | Removes build/, the venv included |
 
 The Python packages are installed into a virtual environment of the clone,
@@ -67,7 +69,7 @@ built. The limits and corners are locked copies in signoff/*.limits.toml.
 | Configuration | Cells | State |
 |---|---|---|
 | signoff/primitives.toml | switch, guard_ptap, guard_nwell, diffpair, mirror, cap_array, ns_cap | SIGNOFF PASS |
-| signoff/integrator.toml | ota, integrator, integrator_conv | not written yet (pending integrator:*) |
+| signoff/integrator.toml | ota (schematic only) | SIGNOFF OPEN: the OTA's rows are met on the schematic and pending until its layout; the integrator's rows are pending until it is built |
 | signoff/quantizer.toml | comparator, quantizer | not written yet (pending quantizer:*) |
 
 The locked files are checked with `signoff lock`. When it reports a
@@ -114,6 +116,27 @@ run read nscell.error_pct of 1.708, 1.564 and 1.845 %.
 | mirror | 431.9 |
 | cap_array | 5880.6 |
 | ns_cap | 4558.7 |
+
+## Sizing and the OTA
+
+The integrator's sizing is code. frontend/equations.py holds the paper's
+feedback factor, load and noise expressions, and frontend/ota_model.py
+predicts the OTA's settling, current and noise from its sizes and the hv
+device table. The report is printed by
+
+    build/venv/bin/python -m frontend.sizing --report
+
+The folded-cascode OTA (xschem/ota.sch) has its schematic only. The
+figures below come from `signoff run signoff/integrator.toml` on that
+schematic, as written to build/signoff/integrator/spec/values.csv by the
+CI run on a clean clone.
+
+| Figure | Typical | Slow-hot | Fast-cold | Limit |
+|---|---|---|---|---|
+| loop.gain_db | 85.90 | 85.36 | 86.45 | 60 min |
+| ota_step.settle_ns | 118.2 | 125.8 | 110.5 | 150 max (own row) |
+| ota_step.supply_ua | 17.82 | 17.77 | 17.88 | 80 max (own row) |
+| ota_noise.flicker_uv | 6.95 | 8.10 | 5.65 | 14.0 max (own row) |
 
 ## Models and corners
 
@@ -217,7 +240,7 @@ doc/tools.rst.
 | Folder | Contents |
 |---|---|
 | sg13hv/ | Layout library: cell, Magic Tcl writer and runner, hv MOS and MIM wrappers, guard rings, switch, differential pair, cascoded mirror, unit-capacitor array, Ns cell |
-| frontend/ | Sizing source, netlister, test cells and the layout build |
+| frontend/ | Sizing source, integrator equations, OTA model, hv device table reader, netlister, test cells and the layout build |
 | xschem/ | Symbols and schematics |
 | benches/ | ngspice benches that signoff runs |
 | signoff/ | Sign-off configurations, locked limits and the pending list |
