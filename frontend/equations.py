@@ -33,20 +33,24 @@ def _order(ns):
     return ns
 
 
-def _positive(name, value):
+def _number(name, value):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise SizingError(f"{name} must be a finite number, got {value!r}")
+    return float(value)
+
+
+def _positive(name, value):
+    value = _number(name, value)
     if value <= 0:
         raise SizingError(f"{name} must be above 0, got {value!r}")
-    return float(value)
+    return value
 
 
 def _capacitance(name, value):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise SizingError(f"{name} must be a finite number, got {value!r}")
+    value = _number(name, value)
     if value < 0:
         raise SizingError(f"{name} must not be negative, got {value!r}")
-    return float(value)
+    return value
 
 
 def _accuracy(value):
@@ -136,8 +140,7 @@ def current_ratio(ns, k, cs, cnext=0.0, cin=0.0, csum=0.0, cout=0.0):
 # ==================================================================
 
 def _temperature(celsius):
-    if isinstance(celsius, bool) or not isinstance(celsius, (int, float)) or not math.isfinite(celsius):
-        raise SizingError(f"temperature must be a finite number, got {celsius!r}")
+    celsius = _number("temperature", celsius)
     if celsius <= -KELVIN:
         raise SizingError(f"temperature must lie above absolute zero, got {celsius!r} C")
     return celsius + KELVIN

@@ -55,8 +55,8 @@ CI runs `bash .ci/run`, which installs the system packages it uses (make,
 and python3-venv where `python3 -m venv` fails without it), runs `make
 test` and `make signoff`, and prints signoff/pending at the end. On a
 clean clone, with the venv made and its packages fetched from PyPI, one
-run took 68 s on the development machine (8 cores), against a limit of 60
-minutes.
+run took 77 s on the development machine (8 cores), with the OTA's
+benches on its schematic, against a limit of 60 minutes.
 
 ## Sign-off
 
