@@ -74,14 +74,20 @@ def stack_capacitance(ns, cs):
     return _positive("Cs", cs) / _order(ns) ** 2
 
 
+def _network(ns, k, cs, cin, csum):
+    """CI and the virtual ground's capacitance: the stack, the OTA input and wiring."""
+    ci = integration_capacitance(ns, k, cs)
+    node = stack_capacitance(ns, cs) + _capacitance("cin", cin) + _capacitance("csum", csum)
+    return ci, node
+
+
 def feedback_factor(ns, k, cs, cin=0.0, csum=0.0):
     """CI over all the capacitance on the virtual ground.
 
     CIN is the OTA's input capacitance and CSUM the wiring on the
     virtual ground. Without them this is Ns / (Ns + k).
     """
-    ci = integration_capacitance(ns, k, cs)
-    node = stack_capacitance(ns, cs) + _capacitance("cin", cin) + _capacitance("csum", csum)
+    ci, node = _network(ns, k, cs, cin, csum)
     return ci / (ci + node)
 
 
@@ -92,8 +98,7 @@ def load_capacitance(ns, k, cs, cnext=0.0, cin=0.0, csum=0.0, cout=0.0):
     stage's CNEXT and the OTA's own COUT. Without them this is
     Cs / (Ns (Ns + k)).
     """
-    ci = integration_capacitance(ns, k, cs)
-    node = stack_capacitance(ns, cs) + _capacitance("cin", cin) + _capacitance("csum", csum)
+    ci, node = _network(ns, k, cs, cin, csum)
     return ci * node / (ci + node) + _capacitance("cnext", cnext) + _capacitance("cout", cout)
 
 

@@ -91,8 +91,7 @@ def operating_point(sizes, corner, in_width_scale=1.0):
 # Settling
 # ==================================================================
 
-def settling_time(point, ns=2, k=0.5, cs=1e-12, cnext=0.25e-12, csum=WIRING_SUM_F,
-                  cout=WIRING_OUT_F + DEVICE_OUT_F):
+def settling_time(point, design, csum=WIRING_SUM_F, cout=WIRING_OUT_F + DEVICE_OUT_F):
     """Time from phase-2 start until the differential output stays within 0.1 % of STEP.
 
     One side of the phase-2 network: the stack's far plate rises by
@@ -100,9 +99,11 @@ def settling_time(point, ns=2, k=0.5, cs=1e-12, cnext=0.25e-12, csum=WIRING_SUM_
     OTA's input capacitance and CSUM, and CI joins it to the output,
     which carries CNEXT and COUT. The OTA gives -(Itail / 2) tanh(2 gm
     x / Itail) into the output for a virtual-ground deviation x.
+    DESIGN holds ns, k, cs and cnext (frontend.sizing.INTEGRATOR).
     Returns the time in seconds, or PHASE when the output has not
     reached STEP within 5 %.
     """
+    ns, k, cs, cnext = design["ns"], design["k"], design["cs"], design["cnext"]
     ci = equations.integration_capacitance(ns, k, cs)
     stack = equations.stack_capacitance(ns, cs)
     node = stack + point["cin"] + csum
@@ -146,10 +147,10 @@ def settling_time(point, ns=2, k=0.5, cs=1e-12, cnext=0.25e-12, csum=WIRING_SUM_
     return last * TIME_STEP
 
 
-def least_ibias(sizes, corner, target, low=0.3, high=3.0):
+def least_ibias(sizes, corner, target, design, low=0.3, high=3.0):
     """ibias in uA at which the predicted settling time at CORNER equals TARGET."""
     def time(ibias):
-        return settling_time(operating_point(dict(sizes, ota_ibias_ua=ibias), corner))
+        return settling_time(operating_point(dict(sizes, ota_ibias_ua=ibias), corner), design)
 
     if time(high) > target:
         raise equations.SizingError(f"ibias {high} uA does not settle in {target * 1e9:.0f} ns at {corner}")
@@ -199,9 +200,9 @@ def flicker_noise(point):
     return math.sqrt(power)
 
 
-def noise(point, celsius, ns=2, k=0.5, cs=1e-12, osr=64, cnext=0.25e-12, csum=WIRING_SUM_F,
-          cout=WIRING_OUT_F + DEVICE_OUT_F):
+def noise(point, celsius, design, csum=WIRING_SUM_F, cout=WIRING_OUT_F + DEVICE_OUT_F):
     """In-band noise parts referred to the integrator's differential input, in V rms."""
+    ns, k, cs, osr, cnext = design["ns"], design["k"], design["cs"], design["osr"], design["cnext"]
     density = thermal_density(point, celsius)
     ktc = equations.ktc_noise(cs, osr, celsius)
     thermal = equations.sampled_thermal_noise(density, point["gm"], ns, k, cs, osr,

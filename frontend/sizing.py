@@ -261,11 +261,12 @@ def check_ota(values=None):
 
     # Settling and noise at slow-hot
     point = ota_model.operating_point(values, "slow_hot")
-    settle = ota_model.settling_time(point)
+    settle = ota_model.settling_time(point, design)
     if settle >= design["settle_s"]:
         problems.append(f"predicted settling {settle * 1e9:.1f} ns at slow_hot reaches {design['settle_s'] * 1e9:.0f} ns")
-    parts = ota_model.noise(point, CORNER_TEMPERATURES["slow_hot"])
-    budget = equations.ota_noise_budget(design["noise_v"], design["cs"], design["osr"], 85)
+    hot = CORNER_TEMPERATURES["slow_hot"]
+    parts = ota_model.noise(point, hot, design)
+    budget = equations.ota_noise_budget(design["noise_v"], design["cs"], design["osr"], hot)
     ota = equations.total_noise(parts["thermal"], parts["flicker"])
     if ota > budget:
         problems.append(f"predicted OTA noise {ota * 1e6:.2f} uVrms at slow_hot over its budget {budget * 1e6:.2f}")
@@ -309,16 +310,16 @@ def report():
 
     # Noise budget
     lines.append("")
-    for celsius in (27, 85):
+    for celsius in (CORNER_TEMPERATURES["typical"], CORNER_TEMPERATURES["slow_hot"]):
         lines.append(f"{f'kT/C noise at {celsius} C':<40} {equations.ktc_noise(cs, design['osr'], celsius) * 1e6:>12.2f}  uVrms")
-    budget = equations.ota_noise_budget(design["noise_v"], cs, design["osr"], 85)
+    budget = equations.ota_noise_budget(design["noise_v"], cs, design["osr"], CORNER_TEMPERATURES["slow_hot"])
     lines.append(f"{'OTA budget under 22.5 uVrms at 85 C':<40} {budget * 1e6:>12.2f}  uVrms")
 
     # OTA at the three corners
     lines.append("")
     lines.append(f"{'OTA':<40} {'typical':>12} {'slow_hot':>12} {'fast_cold':>12}")
     points = {corner: ota_model.operating_point(values, corner) for corner in CORNER_TEMPERATURES}
-    parts = {corner: ota_model.noise(points[corner], celsius) for corner, celsius in CORNER_TEMPERATURES.items()}
+    parts = {corner: ota_model.noise(points[corner], celsius, design) for corner, celsius in CORNER_TEMPERATURES.items()}
 
     def corner_row(name, figure, unit):
         cells = " ".join(f"{figure(corner):>12.2f}" for corner in CORNER_TEMPERATURES)
@@ -328,22 +329,23 @@ def report():
     corner_row("tail current", lambda corner: points[corner]["tail"] * 1e6, "uA")
     corner_row("input pair gm", lambda corner: points[corner]["gm"] * 1e6, "uS")
     corner_row("input capacitance", lambda corner: points[corner]["cin"] * 1e15, "fF")
-    corner_row("settling, full-width pair", lambda corner: ota_model.settling_time(points[corner]) * 1e9, "ns")
+    corner_row("settling, full-width pair", lambda corner: ota_model.settling_time(points[corner], design) * 1e9, "ns")
     corner_row("settling, half-width pair",
-               lambda corner: ota_model.settling_time(ota_model.operating_point(values, corner, 0.5)) * 1e9, "ns")
+               lambda corner: ota_model.settling_time(ota_model.operating_point(values, corner, 0.5), design) * 1e9, "ns")
     corner_row("thermal density, OTA input", lambda corner: parts[corner]["density"] * 1e9, "nV/rtHz")
     corner_row("flicker 20 Hz to 20 kHz, OTA input", lambda corner: ota_model.flicker_noise(points[corner]) * 1e6, "uVrms")
     corner_row("kT/C in band", lambda corner: parts[corner]["ktc"] * 1e6, "uVrms")
     corner_row("OTA thermal in band, input", lambda corner: parts[corner]["thermal"] * 1e6, "uVrms")
     corner_row("OTA flicker in band, input", lambda corner: parts[corner]["flicker"] * 1e6, "uVrms")
     corner_row("in-band noise, input", lambda corner: parts[corner]["total"] * 1e6, "uVrms")
-    half = ota_model.noise(ota_model.operating_point(values, "slow_hot", 0.5), 85)
+    hot = CORNER_TEMPERATURES["slow_hot"]
+    half = ota_model.noise(ota_model.operating_point(values, "slow_hot", 0.5), hot, design)
     lines.append(f"{'in-band noise, half-width pair, slow_hot':<40} {half['total'] * 1e6:>25.2f}  uVrms")
 
     # Least current
     lines.append("")
-    least = ota_model.least_ibias(values, "slow_hot", time)
-    margin = ota_model.least_ibias(values, "slow_hot", time * 0.85)
+    least = ota_model.least_ibias(values, "slow_hot", time, design)
+    margin = ota_model.least_ibias(values, "slow_hot", time * 0.85, design)
     lines.append(f"{'ibias, design':<40} {values['ota_ibias_ua']:>12.3f}  uA")
     lines.append(f"{'ibias predicted for 150 ns at slow_hot':<40} {least:>12.3f}  uA")
     lines.append(f"{'ibias predicted for 127.5 ns (15 %)':<40} {margin:>12.3f}  uA")

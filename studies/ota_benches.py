@@ -60,10 +60,10 @@ def main():
     point = ota_model.operating_point(values, "slow_hot")
     halved = ota_model.operating_point(values, "slow_hot", 0.5)
     pairs = [
-        ("settling, full width (ns)",   ota_model.settling_time(point) * 1e9, results["ota_step", "slow_hot"]["settle_ns"]),
-        ("settling, half width (ns)",   ota_model.settling_time(halved) * 1e9, half["ota_step"]["settle_ns"]),
+        ("settling, full width (ns)",   ota_model.settling_time(point, sizing.INTEGRATOR) * 1e9, results["ota_step", "slow_hot"]["settle_ns"]),
+        ("settling, half width (ns)",   ota_model.settling_time(halved, sizing.INTEGRATOR) * 1e9, half["ota_step"]["settle_ns"]),
         ("supply (uA)",                 point["supply"] * 1e6, results["ota_step", "slow_hot"]["supply_ua"]),
-        ("thermal density (nV/rtHz)",   ota_model.thermal_density(point, 85) * 1e9,
+        ("thermal density (nV/rtHz)",   ota_model.thermal_density(point, sizing.CORNER_TEMPERATURES["slow_hot"]) * 1e9,
                                         results["ota_noise", "slow_hot"]["ota_density_nv"]),
         ("flicker, OTA input (uVrms)",  ota_model.flicker_noise(point) * 1e6,
                                         results["ota_noise", "slow_hot"]["ota_flicker_uv"]),

@@ -21,12 +21,12 @@ NOISE_FIGURES = ("ota_density_nv", "ota_flicker_uv", "density_nv", "flicker_uv")
 
 DECK_PARAMETERS = ("ci", "cst", "cnext", "cwx", "cwo", "vcm", "ns", "ibias")
 
-# Bench conditions
-PHASE       = 175e-9
-EDGE        = 1e-9
-STEP        = 0.5
-BAND        = 0.5e-3
-UNSETTLED   = 175
+# Bench conditions, the same as the OTA model's
+PHASE       = ota_model.PHASE
+EDGE        = ota_model.EDGE
+STEP        = ota_model.STEP
+BAND        = ota_model.ACCURACY * ota_model.STEP
+UNSETTLED   = ota_model.PHASE * 1e9
 BOLTZMANN   = 1.380649e-23
 KELVIN      = 300.15
 AUDIO_LOW   = 20

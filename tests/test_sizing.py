@@ -10,6 +10,7 @@ from frontend.equations import SizingError
 
 PF = 1e-12
 CS = 1.0 * PF
+DESIGN = sizing.INTEGRATOR
 
 
 # ==================================================================
@@ -151,23 +152,23 @@ def test_linear_settling_matches_single_pole():
     jump = ci * stack * rise / determinant
     final = -stack * rise / ci
     hand = tau * math.log(2 * abs(jump - final) / 0.5e-3) + ota_model.EDGE / 2
-    found = ota_model.settling_time(_point(gm, 1.0), csum=0.02 * PF, cout=0.035 * PF)
+    found = ota_model.settling_time(_point(gm, 1.0), DESIGN, csum=0.02 * PF, cout=0.035 * PF)
     assert found == pytest.approx(hand, rel=0.01)
 
 
 def test_slewing_settles_later_than_linear():
-    linear = ota_model.settling_time(_point(70e-6, 1.0))
-    slewing = ota_model.settling_time(_point(70e-6, 7.2e-6))
+    linear = ota_model.settling_time(_point(70e-6, 1.0), DESIGN)
+    slewing = ota_model.settling_time(_point(70e-6, 7.2e-6), DESIGN)
     assert slewing > linear + 10e-9
 
 
 def test_unsettled_step_gives_end_of_phase():
-    assert ota_model.settling_time(_point(1e-6, 1e-9)) == ota_model.PHASE
+    assert ota_model.settling_time(_point(1e-6, 1e-9), DESIGN) == ota_model.PHASE
 
 
 @pytest.mark.parametrize("gm", [(50e-6, 100e-6), (100e-6, 50e-6)])
 def test_more_gm_settles_sooner(gm):
-    first, second = (ota_model.settling_time(_point(value, 1.0)) for value in gm)
+    first, second = (ota_model.settling_time(_point(value, 1.0), DESIGN) for value in gm)
     assert (first < second) == (gm[0] > gm[1])
 
 
@@ -206,15 +207,15 @@ def test_half_width_pair_doubles_flicker_density():
 
 def test_least_ibias_brackets_the_deadline():
     values = sizing.sizes()
-    least = ota_model.least_ibias(values, "slow_hot", 150e-9)
+    least = ota_model.least_ibias(values, "slow_hot", 150e-9, DESIGN)
     above = ota_model.operating_point(dict(values, ota_ibias_ua=least * 1.02), "slow_hot")
     below = ota_model.operating_point(dict(values, ota_ibias_ua=least * 0.98), "slow_hot")
-    assert ota_model.settling_time(above) <= 150e-9 < ota_model.settling_time(below)
+    assert ota_model.settling_time(above, DESIGN) <= 150e-9 < ota_model.settling_time(below, DESIGN)
 
 
 def test_least_ibias_out_of_range_is_refused():
     with pytest.raises(SizingError, match="does not settle"):
-        ota_model.least_ibias(sizing.sizes(), "slow_hot", 20e-9)
+        ota_model.least_ibias(sizing.sizes(), "slow_hot", 20e-9, DESIGN)
 
 
 # ==================================================================
