@@ -9,7 +9,7 @@ OTA noise in the integration-phase network
 .param cwo   = 30f
 .param vcm   = 1.65
 .param ns    = 2
-.param ibias = 0.9u
+.param ibias = 1.05u
 
 * Supplies and bias
 Vdd  vdd 0     {vdd}

@@ -9,7 +9,7 @@ OTA step settling in the integration-phase network
 .param cwo   = 30f
 .param vcm   = 1.65
 .param ns    = 2
-.param ibias = 0.9u
+.param ibias = 1.05u
 
 * Far-plate step of each stack
 * Stepping the far plate by CI x 0.25 V / cst (1.0 V, Ns x 0.5 V) moves

@@ -764,3 +764,44 @@ its benches were run through ``signoff run signoff/integrator.toml``.
        figures with the netlist ``schematic``.
      - new
      - ``signoff run signoff/integrator.toml -v``
+
+
+11. Found while writing the start-up bench
+==========================================
+
+The facts below were found while benches/startup.sp was written and run
+in plain ngspice through studies/ngspice_run.py. They are listed in the
+following table.
+
+.. list-table:: Facts from the start-up bench
+   :header-rows: 1
+   :widths: 6 60 10 24
+
+   * - No.
+     - Fact
+     - Status
+     - Command
+   * - 11.1
+     - ``$&name`` in a .control line substitutes the vector with six
+       significant digits. 22.65625 us became ``2.26562E-05``, and a
+       measure at 374 ns past it read at 23.0302 us. The error is at
+       most 0.05 ns in a 23 us run, but past 100 us it can reach 0.5 ns,
+       which is half the 1 ns that the benches leave before a clock edge.
+     - new
+     - ``let x = 22.65625e-6`` and ``echo $&x``
+   * - 11.2
+     - A leading minus in the argument list of ``wrdata`` or ``print``
+       joins the argument to the one before it. ``wrdata w.txt v(a)
+       -i(V1)`` writes a single column of v(a) - i(V1) and no warning.
+       ``(-i(V1))`` in parentheses gives its own column.
+     - new
+     - ``wrdata`` on an ``op`` of one source and resistor, columns
+       counted in the file
+   * - 11.3
+     - ``meas tran NAME avg`` over a window that lies past the end of the
+       data sets NAME to 0 and prints no error, so a placeholder made
+       before the run is lost. ``find ... at=`` in the same place fails
+       and keeps the placeholder. A bench that reads a mean after an
+       aborted run must therefore check the value as well.
+     - new
+     - ``meas tran m avg v(a) from=2u to=3u`` after ``tran 1n 1u``

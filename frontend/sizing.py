@@ -84,6 +84,16 @@ NS_CAP = {
 
 ARRAY_CAPACITORS = ("cs1", "cs2", "ci")
 
+# Low-power integrator cell
+# CI is drawn as units of the Ns cell's size, so the gain Cs/(Ns CI) is
+# a ratio of equal units. The CMFB's coupling and refresh capacitors are
+# one small unit each, on every side.
+INTEGRATOR_CELL = {
+    "int_ci_units":  2,
+    "int_ci_w":      NS_CAP["ns_unit_w"],
+    "cmfb_cap_w":    side_for(50.0),
+}
+
 # Operating point of the integrators
 # Capacitances in farads. The specification's noise is 25 uVrms, and the
 # design keeps 10 % under it.
@@ -106,7 +116,7 @@ CORNER_TEMPERATURES = {"typical": 27, "slow_hot": 85, "fast_cold": -40}
 # cmc, the common-mode control, on their gates. The two long diodes set
 # the cascode gates (vbnc, vbpc) from legs at half the reference current.
 OTA = {
-    "ota_ibias_ua":     0.9,
+    "ota_ibias_ua":     1.05,
     "ota_in_w":         40.0,
     "ota_in_l":         1.0,
     "ota_in_fingers":   8,
@@ -126,6 +136,8 @@ OTA = {
     "ota_vbpc_w":       0.5,
     "ota_vbpc_l":       16.0,
     "ota_feed_ratio":   0.5,
+    "ota_start_w":      0.5,
+    "ota_start_l":      2.0,
 }
 
 # Fingers of the wide devices, for finger widths of 8 um at most
@@ -204,7 +216,7 @@ def _ota(sizes):
             result[f"ota_{name}c_w"] = sizes[f"ota_{reference}c_w"] * multiple
             result[f"ota_{name}c_l"] = sizes[f"ota_{reference}c_l"]
             result[f"ota_{name}c_fingers"] = 1
-    for name in ("ref", "refc", "pref", "prefc", "vbnc", "vbpc"):
+    for name in ("ref", "refc", "pref", "prefc", "vbnc", "vbpc", "start"):
         result[f"ota_{name}_fingers"] = 1
     return result
 
@@ -219,6 +231,7 @@ def sizes():
     result.update(_array(CAP_ARRAY))
     result.update(NS_CAP)
     result.update(_ota(OTA))
+    result.update(INTEGRATOR_CELL)
     return result
 
 

@@ -77,6 +77,7 @@ PRIMITIVES = {
         "XM20": (["pr", "cmbias", "VDD", "VDD"],   PMOS, "ota_pref"),
         "XM21": (["vbpc", "vbpc", "VDD", "VDD"],   PMOS, "ota_vbpc"),
         "XM22": (["vbpc", "ibias", "VSS", "VSS"],  NMOS, "ota_nfeed"),
+        "XM23": (["cmbias", "ibias", "vbnc", "VSS"], NMOS, "ota_start"),
     }),
 }
 
@@ -100,6 +101,61 @@ def test_primitive_ports_and_sizes(cell):
         assert number(values["l"]) == pytest.approx(sizes[f"{key}_l"])
         assert int(values["ng"]) == sizes[f"{key}_fingers"]
         assert values["m"] == "1"
+
+
+# Integrator: every instance's nets, cell and capacitor size
+CLOCKS = ["p1", "p1b", "p1d", "p1db", "p2", "p2b", "p2d", "p2db"]
+
+INTEGRATOR_PORTS = ["vinp", "vinn", "vdacp", "vdacn", "vcm", "outp", "outn", *CLOCKS, "ibias", "VDD", "VSS"]
+
+INTEGRATOR = {
+    "XNSP": (["vinp", "vdacp", "vcm", "vgp", *CLOCKS, "VDD", "VSS"], "ns_cap"),
+    "XNSN": (["vinn", "vdacn", "vcm", "vgn", *CLOCKS, "VDD", "VSS"], "ns_cap"),
+    "XOTA": (["vgn", "vgp", "outp", "outn", "cmc", "cmbias", "ibias", "VDD", "VSS"], "ota"),
+    "XC1":  (["vgp", "outp"], "int_ci"),
+    "XC2":  (["vgp", "outp"], "int_ci"),
+    "XC3":  (["vgn", "outn"], "int_ci"),
+    "XC4":  (["vgn", "outn"], "int_ci"),
+    "XC5":  (["cmc", "outp"], "cmfb_cap"),
+    "XC6":  (["cmc", "outn"], "cmfb_cap"),
+    "XC7":  (["rp", "ap"], "cmfb_cap"),
+    "XC8":  (["rn", "an"], "cmfb_cap"),
+    "XS1":  (["outp", "ap", "p1d", "p1db", "VDD", "VSS"], "switch"),
+    "XS2":  (["rp", "cmc", "p1", "p1b", "VDD", "VSS"], "switch"),
+    "XS3":  (["vcm", "ap", "p2d", "p2db", "VDD", "VSS"], "switch"),
+    "XS4":  (["cmbias", "rp", "p2", "p2b", "VDD", "VSS"], "switch"),
+    "XS5":  (["outn", "an", "p1d", "p1db", "VDD", "VSS"], "switch"),
+    "XS6":  (["rn", "cmc", "p1", "p1b", "VDD", "VSS"], "switch"),
+    "XS7":  (["vcm", "an", "p2d", "p2db", "VDD", "VSS"], "switch"),
+    "XS8":  (["cmbias", "rn", "p2", "p2b", "VDD", "VSS"], "switch"),
+}
+
+
+def test_integrator_instances():
+    text = netlist.netlist("integrator", ROOT).read_text()
+    body = text.split(".ends")[0].splitlines()
+    subckt = next(line for line in body if line.lower().startswith(".subckt"))
+    assert subckt.split()[1:] == ["integrator"] + INTEGRATOR_PORTS
+
+    sizes = sizing.sizes()
+    instances = {line.split()[0]: line.split() for line in body if line.startswith("X")}
+    assert instances.keys() == INTEGRATOR.keys()
+    for name, (nets, kind) in INTEGRATOR.items():
+        fields = instances[name]
+        if name.startswith("XC"):
+            assert fields[1:3] == nets, name
+            assert fields[3] == "cap_cmim", name
+            values = dict(field.split("=") for field in fields[4:])
+            assert number(values["w"]) == pytest.approx(sizes[f"{kind}_w"])
+            assert number(values["l"]) == pytest.approx(sizes[f"{kind}_w"])
+            assert values["m"] == "1"
+        else:
+            assert fields[1:-1] == nets, name
+            assert fields[-1] == kind, name
+
+    # CI in units of the Ns cell's size
+    assert sum(kind == "int_ci" for _, kind in INTEGRATOR.values()) == 2 * sizes["int_ci_units"]
+    assert sizes["int_ci_w"] == sizes["ns_unit_w"]
 
 
 def test_missing_schematic_fails():

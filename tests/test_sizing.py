@@ -174,11 +174,11 @@ def test_more_gm_settles_sooner(gm):
 
 def test_currents_follow_ibias():
     point = ota_model.operating_point(sizing.sizes(), "typical")
-    # 0.9 uA: tail 8 x, sinks 4 x, sources 8 x, and ibias, the PMOS
+    # 1.05 uA: tail 8 x, sinks 4 x, sources 8 x, and ibias, the PMOS
     # reference leg and the two half feeds
-    assert point["tail"] == pytest.approx(7.2e-6)
-    assert point["sink"] == pytest.approx(3.6e-6)
-    assert point["supply"] == pytest.approx(2 * 7.2e-6 + 2 * 0.9e-6 + 2 * 0.45e-6)
+    assert point["tail"] == pytest.approx(8.4e-6)
+    assert point["sink"] == pytest.approx(4.2e-6)
+    assert point["supply"] == pytest.approx(2 * 8.4e-6 + 2 * 1.05e-6 + 2 * 0.525e-6)
 
 
 def test_thermal_density_by_hand():
@@ -253,3 +253,15 @@ def test_report_prints_the_table(capsys):
 def test_main_without_output_or_report_fails():
     with pytest.raises(SystemExit):
         sizing.main([])
+
+
+# ------------------------------------------------------------------
+# Integrator cell
+# ------------------------------------------------------------------
+def test_ci_units_make_ci_of_the_equations():
+    design = sizing.INTEGRATOR
+    values = sizing.sizes()
+    ci = equations.integration_capacitance(design["ns"], design["k"], design["cs"])
+    unit = design["cs"] / values["ns_order"]
+    assert values["int_ci_units"] * unit == pytest.approx(ci, rel=1e-12)
+    assert values["int_ci_w"] == values["ns_unit_w"]

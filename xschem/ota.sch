@@ -13,6 +13,7 @@ PMOS sources M5/M6 on cmc feed the folding cascodes M7/M8 and the cascoded NMOS 
 M13/M14 form a low-voltage cascode reference on ibias.
 M16 feeds the vbnc diode M15, and M22 feeds the vbpc diode M21.
 The NMOS leg M17/M18 feeds the PMOS reference M19/M20, whose gate is the cmbias output.
+M23 starts the bias: with no current, ibias rises and M23 pulls cmbias towards vbnc. Running, its gate lies below vbnc.
 outp rises with inp, and raising cmc lowers the output common mode.} -300 -400 0 0 0.3 0.3 {}
 C {ipin.sym} -300 -100 0 0 {name=p1 lab=inp}
 C {ipin.sym} -300 -70 0 0 {name=p2 lab=inn}
@@ -375,3 +376,19 @@ C {lab_pin.sym} 2120 690 1 1 {name=lM22t sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 2120 810 3 1 {name=lM22b sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2040 750 0 0 {name=lM22g sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 2160 750 2 0 {name=lM22s sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 750 0 0 {name=M23
+w="tcleval([set ::size(ota_start_w)]u)"
+l="tcleval([set ::size(ota_start_l)]u)"
+ng="tcleval([set ::size(ota_start_fingers)])"
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 2420 720 2420 690 {lab=cmbias}
+N 2420 780 2420 810 {lab=vbnc}
+N 2340 750 2380 750 {lab=ibias}
+N 2420 750 2460 750 {lab=VSS}
+C {lab_pin.sym} 2420 690 1 1 {name=lM23t sig_type=std_logic lab=cmbias}
+C {lab_pin.sym} 2420 810 3 1 {name=lM23b sig_type=std_logic lab=vbnc}
+C {lab_pin.sym} 2340 750 0 0 {name=lM23g sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 2460 750 2 0 {name=lM23s sig_type=std_logic lab=VSS}
