@@ -14,7 +14,7 @@ CONFIGS     ?= $(wildcard signoff/*.toml)
 SIGNOFF      = $(filter-out %.limits.toml,$(CONFIGS))
 STUDY        = build/study
 
-.PHONY: all setup tools sizes netlist layout rings signoff test study-switch study-dummies study-benches study-capacitors study-devices study-ota clean
+.PHONY: all setup tools sizes netlist layout rings signoff test study-switch study-dummies study-benches study-capacitors study-devices study-ota study-noise clean
 
 all: signoff
 
@@ -107,6 +107,12 @@ study-ota: setup
 	$(PYTHON) -m frontend.netlist ota
 	$(PYTHON) -m frontend.sizing --report
 	$(PYTHON) studies/ota_benches.py
+
+# Noise bench at typical: three runs for its scatter, and one with the
+# OTA's source off against kT/C by hand; about 33 minutes on four cores
+study-noise: setup
+	$(PYTHON) -m frontend.netlist integrator
+	$(PYTHON) studies/noise_scatter.py
 
 clean:
 	rm -rf build

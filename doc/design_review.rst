@@ -16,8 +16,9 @@ differential pair, the cascoded mirror, the unit-capacitor array and the
 Ns cell) are built and signed off with their benches. The sizing code with
 the integrator's equations and its hand-calculation tests
 (tests/test_sizing.py) is written, and the OTA exists as a schematic with
-its loop, step and noise benches run on it (Integrator sizing and the OTA
-schematic, section 2). Every other cell, bench, script and fault
+its loop, step and noise benches run on it, and the low-power integrator
+exists as a schematic with its step, noise and start-up benches (Low-power
+integrator on the schematic, sections 2 and 3). Every other cell, bench, script and fault
 belongs to a later step of the order of work (the plan, section 7), so the
 tests named below for those parts are planned and not yet run. Each one
 stays open in the pending list of sign-off under the row given in the
@@ -79,10 +80,11 @@ the fix now in the plan and the test or run that covers each.
        operating point, and the bench fails when its output common mode
        lies more than 20 mV from the transient's.
      - The loop bench on the OTA schematic covers the operating point and
-       the probe. The check against the transient's output common mode
-       waits for the integrator's step bench, open as ``integrator:spec:settling`` and
-       ``plan:row:settling``, and the loop gain after extraction as
-       ``plan:row:loop_gain``.
+       the probe. The step bench holds the loop bench's DC network around
+       a second OTA and prints cm_gap_mv, the distance between its output
+       common mode and the transient's mean, held under 20 mV by the own
+       row cm_gap (0.85 to 1.52 mV on the schematic). The loop gain after
+       extraction is open as ``plan:row:loop_gain``.
    * - 3
      - The 14 comparators cannot be searched side by side on the shared
        quantizer input.
@@ -108,9 +110,11 @@ the fix now in the plan and the test or run that covers each.
      - A planted fault goes uncaught.
      - Where the settled step misses 0.5 V by more than the 5 % tolerance
        of the gain row, ``settle_ns`` is reported as the end of the phase.
-     - The ``open_series_switch`` fault on LVS and on the settling row.
-       Planned with the integrator faults, open as
-       ``plan:fault:open_series_switch``.
+     - The step bench reports 175 ns for a step that misses 0.5 V by over
+       5 %, tested on a stand-in that moves half the charge
+       (tests/test_integrator_benches.py). The ``open_series_switch``
+       fault on LVS and on the settling row waits for the integrator's
+       layout, open as ``plan:fault:open_series_switch``.
    * - 5
      - An input pair at half width does not fail the settling row.
      - At the least-current point the pair loses only 16 to 19 % of gm
@@ -124,8 +128,9 @@ the fix now in the plan and the test or run that covers each.
        noise row is added only where the faulted noise is predicted at
        least 10 % above 25 uV.
      - The sizing code's settling prediction for the full-width and the
-       half-width pair, 142.0 and 146.1 ns at slow-hot against 125.8 and
-       130.2 ns on the schematic, so the settling entry will be a miss.
+       half-width pair, 123.7 and 128.1 ns at slow-hot against 108.9 and
+       113.5 ns on the OTA schematic at 1.05 uA, so the settling entry
+       will be a miss.
        The fault entries wait for
        ``plan:fault:half_width_pair``.
    * - 6
@@ -140,9 +145,10 @@ the fix now in the plan and the test or run that covers each.
        cycles, about 1 % scatter, and the design keeps 10 % margin under
        the row at every corner. The scatter is measured once from three
        runs and stated in the datasheet.
-     - Three runs of the noise bench for the scatter. Planned with the
-       integrator benches, open as ``plan:study:noise`` and
-       ``plan:row:noise``.
+     - Three runs of the noise bench at typical agreed within 0.63 %
+       (19.56 to 19.68 uVrms), and the design keeps at least 17.4 % under the row
+       at slow-hot (Low-power integrator on the schematic, section 3.4).
+       The row after extraction is open as ``plan:row:noise``.
    * - 7
      - The stretch current ratio of 3 cannot be reached.
      - With the 0.25 pF next-stage load the ratio of required gm is 1.375 pF
@@ -274,10 +280,10 @@ holds each.
      - Settling and the ratio are judged on half the real load.
      - Every step, ratio and noise transient loads each output of both
        integrators with Cnext = 0.25 pF during phase 2.
-     - The OTA benches on the schematic carry Cnext = 0.25 pF on each
-       output. The integrator's transients wait for
-       ``integrator:spec:settling``, and the measured ratio against
-       the predicted 2.44 for ``plan:row:current_ratio``.
+     - The OTA benches carry Cnext = 0.25 pF on each output, and the
+       integrator's step, noise and start-up transients switch it onto
+       each output during phase 2. The measured ratio against the
+       predicted 2.44 waits for ``plan:row:current_ratio``.
 
 2.1 Trim mode and conversion mode
 ---------------------------------
@@ -429,8 +435,12 @@ replaced by finding 20.
        sampling switches, the OTA's thermal noise enters as a differential
        current across the labelled OTA outputs, and the flicker part is
        taken without the thermal floor.
-     - The noise bench's kT/C against the hand figure of 16.1 uV at 27 C.
-       Open as ``plan:study:noise`` and ``plan:row:noise``.
+     - The noise bench with the OTA's source off read 15.63 and 15.84 uVrms
+       against 16.10 uVrms of kT/C by hand at typical, a bias of about
+       2 % that is not yet explained, and a stand-in run with the
+       clock moved by a quarter period reads low by the square root of 2
+       (tests/test_noise_startup_benches.py). The row after extraction is
+       open as ``plan:row:noise``.
    * - 19
      - The calibration target and the residual's reference differ.
      - Calibration aimed at the ideal threshold makes the trim absorb the
@@ -746,7 +756,73 @@ corners. The measured time of each bench replaces its figure as it is
 written.
 
 
-7. Outside the reviews
+7. Findings of the integrator on the schematic
+==============================================
+
+Building the low-power integrator on the schematic and running its step,
+noise and start-up benches at the three corners found five faults in the
+design or its plan. Each was fixed or is stated below, with the run that
+covers it (Low-power integrator on the schematic, section 3).
+
+.. list-table:: Findings of the integrator on the schematic
+   :header-rows: 1
+   :widths: 4 16 26 30 24
+
+   * - No.
+     - Finding
+     - Case
+     - Decision
+     - Test or run
+   * - 37
+     - The CMFB's switch at cmc moved the output common mode 58 mV low.
+     - The switch that opens first leaves its channel charge on cmc, and
+       the loop, which holds cmc, passes it to the 50 fF coupling
+       capacitors. A 200 fF refresh capacitor still left 39 mV.
+     - The switch is turned round so that its half-size dummies sit on
+       cmc. The mean output common mode then lies within 1.5 mV of
+       1.65 V.
+     - The step bench's ocm_v and the own row cm_gap, and the start-up
+       bench's 10 mV band.
+   * - 38
+     - The integrator settles about 20 ns slower than the OTA bench.
+     - At 0.9 uA the OTA bench settled in 125.8 ns at slow-hot, the
+       integrator in 145.9 ns, a 2.7 % margin. The stack's three series
+       switches and the CMFB's coupling capacitors are not in the OTA's
+       network or in the sizing code's model.
+     - ibias raised to 1.05 uA, which settles the integrator in 130.5 ns
+       at slow-hot (13.0 % margin).
+     - The step bench at the three corners.
+   * - 39
+     - The OTA's bias can rest with no current.
+     - M16 feeds vbnc from cmbias, and M17, on vbnc, feeds cmbias. From
+       0 V the bias woke only through leakage, up to 8 cycles after the
+       supply at fast-cold, with the outputs near VSS for a while.
+     - M23, gated by ibias, pulls cmbias towards vbnc while the bias is
+       off. Running, its gate lies 0.38 to 0.47 V below its source, so it
+       is off.
+     - The start-up bench: 34 cycles at the three corners against the
+       own row's 40.
+   * - 40
+     - The noise transient takes four to six times its planned time.
+     - 4,030 cycles of the 132-device netlist take 20 to 29 minutes on
+       one core, against 5 minutes planned. Looser solver settings than
+       reltol 1e-3 and trtol 20 gave under 15 % more.
+     - Kept, because the record length sets the scatter. The quantizer's
+       trim budget on two cores must be found again with this figure.
+     - The recorded run time, and CI's total in the README.
+   * - 41
+     - Referring the OTA's whole-band noise through its input source
+       overstates the sampled variance.
+     - Above the loop's bandwidth the input source drives the virtual
+       grounds through the input capacitance, a flat floor that read 3.5
+       times the variance when integrated to 10 GHz.
+     - The noise bench integrates the virtual grounds' own spectrum and
+       takes off the flicker below 1 MHz.
+     - The implied noise bandwidth of 37.6 MHz against about 37 MHz by
+       hand, and the stand-in tests of the OTA amplitude.
+
+
+8. Outside the reviews
 ======================
 
 The first review did not check CMFB start-up by simulation, comparator

@@ -1,10 +1,10 @@
 .. ------------------------------------------------------------------
-.. integrator.rst   datasheet of the integrator's sizing and OTA
+.. integrator.rst   datasheet of the low-power integrator
 .. ------------------------------------------------------------------
 
-=======================================
-Integrator sizing and the OTA schematic
-=======================================
+========================================
+Low-power integrator on the schematic
+========================================
 
 The first integrator is the low-power switched-capacitor integrator of
 "Low-Power Switched-Capacitor Integrator for Delta-Sigma ADCs" (Wang and
@@ -12,9 +12,9 @@ Temes, section II) with Ns = 2. Its sizing is code: frontend/equations.py
 holds the paper's feedback factor and load expressions with the OTA's own
 capacitance and the next stage's load added, and frontend/ota_model.py
 predicts the OTA's currents, settling and noise from its sizes and a
-measured table of the kit's hv devices. The OTA exists as a schematic,
-xschem/ota.sch, with its sizes read from frontend/sizing.py. It has no
-layout yet.
+measured table of the kit's hv devices. The OTA (xschem/ota.sch) and the
+integrator around it (xschem/integrator.sch) exist as schematics, with
+their sizes read from frontend/sizing.py. Neither has a layout yet.
 
 Every figure below names the run that made it. ``make study-ota`` prints
 the sizing report, runs benches/loop.sp, benches/ota_step.sp and
@@ -121,7 +121,7 @@ below.
        the design's currents. The CMFB's capacitors are charged to it.
    * - ibias
      - in
-     - Bias current, 0.9 uA sunk into the NMOS reference
+     - Bias current, 1.05 uA sunk into the NMOS reference
    * - VDD, VSS
      - supply
      - 3.3 V and ground
@@ -131,13 +131,24 @@ below.
 
 ibias enters a low-voltage cascode NMOS reference (2/4 um under a 1/1 um
 cascode). The tail is 8 times the reference, each sink 4 times, and an
-equal leg draws 0.9 uA from a PMOS reference (3/4 um under 0.75/1 um)
+equal leg draws 1.05 uA from a PMOS reference (3/4 um under 0.75/1 um)
 whose gate voltage is cmbias. Each PMOS source is 8 times that reference,
 so it carries the tail's half and one sink. The cascode gates come from
 two long diodes (0.5/16 um) fed at half the reference current. The long
 diodes were set so that every device lies at least 0.1 V in saturation
 (Vds less the model's Vdsat) at the three corners with the outputs at
 1.65 V.
+These margins were checked at the first bias of 0.9 uA. ibias was
+raised to 1.05 uA once the integrator was built (section 3.4), and the
+margins have not been read again at that bias.
+
+The bias loop through M16, M15, M17 and M20 can also rest with no
+current, and a start-up bench from 0 V found the bias waking only
+through leakage, up to 8 cycles after the supply reached 3.3 V at
+fast-cold. M23 (0.5/2 um) starts it. With no current in the reference
+the ibias node rises towards VDD, and M23 pulls cmbias towards vbnc,
+which turns M16 on. Running, its gate lies 0.38 to 0.47 V below its
+source at the three corners, so it is off.
 
 The sources and sinks are 4 um long. At 2 um they added nearly twice
 the input pair's flicker power each, because their gm is close to the
@@ -156,51 +167,56 @@ code reads are listed below, with widths as totals.
    * - Input pair M1, M2
      - 40 / 1
      - 8
-     - 3.6 uA
+     - 4.2 uA
      - ota_in
    * - Tail M3, cascode M4
      - 16 / 4, 8 / 1
      - 2, 1
-     - 7.2 uA
+     - 8.4 uA
      - ota_tail, ota_tailc
    * - PMOS sources M5, M6
      - 24 / 4
      - 4
-     - 7.2 uA
+     - 8.4 uA
      - ota_src
    * - PMOS cascodes M7, M8
      - 6 / 1
      - 1
-     - 3.6 uA
+     - 4.2 uA
      - ota_srcc
    * - NMOS cascodes M9, M10, sinks M11, M12
      - 4 / 1, 8 / 4
      - 1
-     - 3.6 uA
+     - 4.2 uA
      - ota_sinkc, ota_sink
    * - Reference M13, M14
      - 1 / 1, 2 / 4
      - 1
-     - 0.9 uA
+     - 1.05 uA
      - ota_refc, ota_ref
    * - vbnc diode M15 and its feed M16
      - 0.5 / 16, 1.5 / 4
      - 1
-     - 0.45 uA
+     - 0.525 uA
      - ota_vbnc, ota_pfeed
    * - PMOS reference leg M17, M18 and M19, M20
      - 1 / 1, 2 / 4 and 0.75 / 1, 3 / 4
      - 1
-     - 0.9 uA
+     - 1.05 uA
      - ota_nlegc, ota_nleg, ota_prefc, ota_pref
    * - vbpc diode M21 and its feed M22
      - 0.5 / 16, 1 / 4
      - 1
-     - 0.45 uA
+     - 0.525 uA
      - ota_vbpc, ota_nfeed
+   * - Start-up M23
+     - 0.5 / 2
+     - 1
+     - off
+     - ota_start
 
-The currents are the design's. In the schematic the tail carries 7.54 uA
-at typical, 4.7 % above 7.2 uA, because the model gives the wider
+The currents are the design's. At 0.9 uA of ibias the schematic's tail
+carried 7.54 uA at typical, 4.7 % above the design's 7.2 uA, because the model gives the wider
 devices slightly more current per micrometre than the 2 um reference
 (8.38 times it for the two 8 um tail fingers).
 
@@ -248,9 +264,8 @@ against hand figures.
 2.3 Figures on the schematic
 ----------------------------
 
-The figures below come from ``make study-ota`` and from
-``signoff run signoff/integrator.toml`` (build/signoff/integrator/spec/values.csv),
-which agreed.
+The figures below come from ``make study-ota`` with ibias at 1.05 uA and
+M23 in place.
 
 .. list-table:: OTA figures on the schematic
    :header-rows: 1
@@ -262,9 +277,9 @@ which agreed.
      - Fast-cold
      - Row or budget
    * - loop.gain_db
-     - 85.90
-     - 85.36
-     - 86.45
+     - 85.68
+     - 85.06
+     - 86.29
      - 60 min (loop_gain)
    * - loop.ocm_v
      - 1.650
@@ -272,43 +287,36 @@ which agreed.
      - 1.650
      -
    * - ota_step.settle_ns
-     - 118.2
-     - 125.8
-     - 110.5
+     - 102.3
+     - 108.9
+     - 95.8
      - 150 max (own row ota_settling)
    * - ota_step.supply_ua
-     - 17.82
-     - 17.77
-     - 17.88
+     - 20.77
+     - 20.72
+     - 20.83
      - 80 max (own row ota_supply)
    * - ota_noise.ota_density_nv
-     - 24.20
-     - 29.18
-     - 18.91
+     - 22.68
+     - 27.28
+     - 17.82
      -
    * - ota_noise.flicker_uv
-     - 6.95
-     - 8.10
-     - 5.65
+     - 6.94
+     - 8.09
+     - 5.66
      - 14.0 max (own row ota_flicker)
 
-The margins are as follows. The loop gain is 25.4 dB above its row at the
-worst corner, slow-hot. Settling at slow-hot takes 125.8 ns, a margin of
-16.2 % of the 150 ns row, inside the 10 to 20 % that the design aims
-for. Scratch runs of an earlier hand-written deck of the same circuit
-(one finger per device) settled in 139.5 ns at 0.8 uA of ibias and in
-113.6 ns at 1.0 uA, both outside that window. The supply current is
-17.8 uA against 80 uA, well under the plan's 25 to 40 uA. The flicker part
-at the integrator input is 8.10 uVrms at slow-hot, 5.9 uVrms under the
-OTA's 14.04 uVrms. With the sampled thermal part that the sizing code
-predicts from the bench's density (8.8 uVrms at slow-hot) and kT/C, the
-in-band noise would be about 21.3 uVrms, 15 % under the 25 uVrms row. The
-integrator's noise bench is still to measure that figure.
+The loop gain is 25.1 dB above its row at slow-hot. The OTA alone
+settles in 108.9 ns at slow-hot, 27 % under the row, which is more
+margin than the design aims for, because the bias was set by the
+integrator's own step bench, which settles about 20 ns slower (section
+3.3). At 0.9 uA the OTA bench settled in 125.8 ns at slow-hot. The
+flicker part at the integrator input is 8.09 uVrms at slow-hot, 5.9 uVrms
+under the OTA's 14.04 uVrms.
 
 These rows are held on the schematic only, through their ROW/schematic
-items, and stay pending until the OTA is laid out and extracted. The
-output common mode is printed so that the integrator's step bench can be
-checked against it once it exists.
+items, and stay pending until the OTA is laid out and extracted.
 
 2.4 Predictions against the schematic
 -------------------------------------
@@ -329,66 +337,351 @@ benches of ``make study-ota``.
      - Schematic
      - Difference
    * - Settling, full-width pair
-     - 142.0 ns
-     - 125.8 ns
-     - +12.9 %
+     - 123.7 ns
+     - 108.9 ns
+     - +13.5 %
    * - Settling, half-width pair
-     - 146.1 ns
-     - 130.2 ns
-     - +12.1 %
+     - 128.1 ns
+     - 113.5 ns
+     - +12.9 %
    * - Supply current
-     - 17.10 uA
-     - 17.77 uA
+     - 19.95 uA
+     - 20.72 uA
      - -3.7 %
    * - Thermal density at the OTA input
-     - 27.2 nV/rtHz
-     - 29.2 nV/rtHz
-     - -6.7 %
+     - 25.3 nV/rtHz
+     - 27.3 nV/rtHz
+     - -7.3 %
    * - Flicker at the OTA input
-     - 15.8 uVrms
+     - 15.7 uVrms
      - 16.2 uVrms
-     - -2.3 %
+     - -2.8 %
    * - Flicker at the OTA input, half-width pair
      - 21.3 uVrms
-     - 21.4 uVrms
-     - -0.4 %
+     - 21.5 uVrms
+     - -0.9 %
 
 Every prediction lies within 25 % of the schematic. The settling model
 reads long by about 13 % because it takes the input capacitance as the
-whole gate capacitance of the table (93 fF a side), where an AC voltage
-on one input of the schematic with the other held drew the current of
-72 fF at slow-hot. The
-supply prediction uses the design's currents, which the schematic
-exceeds by the width effect of section 2.1. The settling model leaves out
-the summing node's pole and the output conductance, and neither moved the
-figures past 25 %.
-
-The sizing code also gives the least ibias for 150 ns at slow-hot as
-0.844 uA and for a 15 % margin as 1.015 uA. Its prediction is long, so
-the design's 0.9 uA was set by the step bench.
+whole gate capacitance of the table (93 fF a side at 0.9 uA), where an AC
+voltage on one input of the schematic with the other held drew the
+current of 72 fF at slow-hot. The supply prediction uses the design's
+currents, which the schematic exceeds by the width effect of section 2.1.
+The settling model leaves out the summing node's pole, the output
+conductance and the integrator's switches.
 
 2.5 Half-width input pair
 -------------------------
 
 The plan's fault half_width_pair halves the input pair in the sizing
-code. At slow-hot the half-width pair still settles in 130.2 ns on the
-schematic (146.1 ns predicted), under 150 ns, because its input
-capacitance halves while its gm falls by 13 % in the model. The fault's settling entry
-will therefore be listed as a miss, as the plan foresees (section 5.3).
-Its flicker at the integrator input rises from 8.10 to 10.70 uVrms. The
-sizing code predicts 22.37 uVrms in all for the half-width pair at
-slow-hot, under 25 uVrms, so the fault's noise entry is not added, because
-the plan adds it only where the prediction lies at least 10 % above
-25 uVrms. Both stay open under ``plan:fault:half_width_pair``.
+code. At slow-hot the half-width pair still settles the OTA bench in
+113.5 ns (128.1 ns predicted), under 150 ns, because its input
+capacitance halves while its gm falls by 13 % in the model. The fault's
+settling entry will therefore be listed as a miss, as the plan foresees
+(section 5.3). Its flicker at the integrator input rises from 8.09 to
+10.73 uVrms. The sizing code predicts 22.33 uVrms in all for the
+half-width pair at slow-hot, under 25 uVrms, so the fault's noise entry
+is not added, because the plan adds it only where the prediction lies at
+least 10 % above 25 uVrms. Both stay open under
+``plan:fault:half_width_pair``.
 
 
-3. Not yet covered
+3. Low-power integrator
+=======================
+
+Each side holds one Ns cell (the primitive ns_cap, two 0.5 pF units),
+CI from its virtual ground to its output, and the shared OTA. CI is two
+units of the Ns cell's size (18.2 um squares) in parallel, so the gain
+Cs/(Ns CI) is a ratio of equal units. The Ns cell on the p side draws
+Ns(vinp - vdacp) Cs/Ns^2 from vgp on phase 2, so outp rises, and vgp
+drives the OTA's inn.
+
+The switched-capacitor CMFB uses the switch primitive and MIM units of
+5.72 um (50 fF). A coupling capacitor runs from each output to cmc. A
+refresh capacitor on each side is charged to vcm - cmbias on phase 2 and
+placed between its output and cmc on phase 1, so the mean of the outputs
+settles where cmc equals the OTA's own cmbias. It draws no static
+current. The ports are listed below.
+
+.. list-table:: Ports of the integrator
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Port
+     - Direction
+     - Function
+   * - vinp, vinn
+     - inout
+     - Input, sampled on phase 1 through the delayed switches
+   * - vdacp, vdacn
+     - inout
+     - DAC level, sampled on phase 1
+   * - vcm
+     - inout
+     - Common mode, 1.65 V, the stack's near end and the CMFB's target
+   * - outp, outn
+     - out
+     - Outputs. outp - outn rises by k = 0.5 times the sampled
+       differential vin - vdac.
+   * - p1, p1b, p1d, p1db, p2, p2b, p2d, p2db
+     - in
+     - The two phases, their delayed copies and the complements
+   * - ibias
+     - inout
+     - 1.05 uA sunk into the OTA's reference
+   * - VDD, VSS
+     - supply
+     - 3.3 V and ground
+
+The nets that the benches probe are vgp, vgn and cmc.
+
+3.1 Common-mode feedback
+------------------------
+
+The refresh capacitor's switch at cmc opens first at the end of phase 1.
+In the first draw its dummies sat on the capacitor's side, and the
+channel charge that it left on cmc moved the mean output common mode
+58 mV below vcm at typical. The loop holds cmc where the OTA's currents
+balance, so such charge ends on the 50 fF coupling capacitors and moves
+the outputs by its own amount over 100 fF. With the switch turned round, so that its dummies
+sit on cmc, the mean output common mode lies within 2 mV of 1.65 V at
+the three corners. A refresh capacitor of 200 fF with the first
+orientation still left 39 mV, and 100 fF coupling capacitors slowed
+settling by 7 ns. The output common mode still moves by about 20 mV over
+a cycle, highest early in phase 1 and lowest at the end of phase 2
+(1.635 V at fast-cold, measured at the first bias).
+
+3.2 Benches
+-----------
+
+Every transient runs the 2.56 MHz clock with 1 ns edges and loads each
+output with Cnext = 0.25 pF through an ideal switch during phase 2, the
+next stage returning it to vcm during phase 1. The benches are listed
+below.
+
+.. list-table:: Integrator benches
+   :header-rows: 1
+   :widths: 14 60 26
+
+   * - Bench
+     - Method
+     - Figures
+   * - step
+     - 30 cycles of settling-in from an operating point with the virtual
+       grounds and cmc set near their working levels, then one cycle of
+       1 V differential vin - vdac (0.5 V a side), once on the input
+       path and once on the DAC path. settle_ns runs from phase-2 start
+       until the output stays within 0.5 mV of its value 1 ns before
+       phase 2 ends, and is 175 (the phase's end) where the step misses
+       0.5 V by over 5 %. supply_ua is the mean VDD current over the
+       step's cycle, ibias included. The bench also holds the loop
+       bench's DC network around a second OTA and prints the distance
+       between its output common mode and the transient's mean over the
+       cycle before the step.
+     - settle_ns, gain, gain_input, gain_dac, step_v, supply_ua, ocm_v,
+       cm_gap_mv
+   * - noise
+     - .noise of the OTA's phase-2 network (CI, 0.25 pF stack, Cnext and
+       the CMFB's 50 fF on each output) for the OTA's white floor and
+       flicker, and for the virtual grounds' thermal variance, then a
+       transient of the integrator over 4,000 cycles after 30 of
+       settling-in. trnoise sources of sqrt(kT/Cs) sit in series with
+       the vin and vdac ports, and the OTA's thermal noise enters as a
+       differential current across the outputs during phase 2, sized to
+       give the virtual grounds their variance through the measured
+       transimpedance. The clock is placed so that p1 and p2 open on the
+       trnoise points, every half period. inband_uv is the per-cycle
+       variance of the output's change, read in phase 1, over k^2 and
+       OSR, with the flicker part over Ns added.
+     - inband_uv, white_uv, flicker_uv, ktc_uv, ktc_amp, ota_amp
+   * - startup
+     - VDD ramps from 0 V to 3.3 V in 1 us with every node at 0 V, and
+       the clocks, vcm and ibias follow it. startup_cycles counts the
+       cycles until the mean output common mode stays within 10 mV of
+       1.65 V and the virtual grounds' common mode within 1 mV of its
+       final value. A run that ends outside these bands, or whose last
+       cycle draws under 10 uA, prints nothing.
+     - startup_cycles, ocm_v, vgcm_v
+
+The virtual grounds' thermal variance is the .noise spectrum of the
+virtual grounds integrated from 1 kHz to 10 GHz, less the input's flicker
+excess up to 1 MHz. Referring the whole band through the input source
+instead counted the input capacitance's feedthrough above the loop's
+bandwidth, and read 3.5 times the variance. The noise bandwidth that the
+variance implies is 37.6 MHz at typical, against beta gm / (4 CL) of
+about 37 MHz by hand.
+
+tests/test_integrator_benches.py and tests/test_noise_startup_benches.py
+run the three benches on an ideal stand-in against hand figures,
+including a step that settles to half its size (settle_ns reads 175), a
+noise run with the clock moved by a quarter period (kT/C reads low by
+the square root of 2), and start-up cases just inside and outside each
+band.
+
+3.3 Figures on the schematic
+----------------------------
+
+The figures below come from plain ngspice runs of the three benches on
+build/netlist/integrator.spice through studies/ngspice_run.py, one
+thread each, with the design as committed. ``signoff run
+signoff/integrator.toml`` runs the same benches in CI. Where a bench
+prints a figure for each path, the worse is given.
+
+.. list-table:: Integrator figures on the schematic
+   :header-rows: 1
+   :widths: 30 12 12 12 34
+
+   * - Figure
+     - Typical
+     - Slow-hot
+     - Fast-cold
+     - Row
+   * - step.settle_ns, input path
+     - 110.4
+     - 128.5
+     - 94.1
+     - 150 max (settling)
+   * - step.settle_ns, DAC path
+     - 112.4
+     - 130.5
+     - 96.2
+     - 150 max (settling)
+   * - step.gain_input
+     - 0.4954
+     - 0.4958
+     - 0.4949
+     - 0.475 to 0.525 (gain)
+   * - step.gain_dac
+     - 0.5095
+     - 0.5086
+     - 0.5107
+     - 0.475 to 0.525 (gain)
+   * - step.supply_ua
+     - 20.77
+     - 20.72
+     - 20.82
+     - 80 max (supply)
+   * - step.ocm_v
+     - 1.6508
+     - 1.6515
+     - 1.6487
+     -
+   * - step.cm_gap_mv
+     - 0.85
+     - 1.52
+     - 1.26
+     - 20 max (own row cm_gap)
+   * - noise.inband_uv
+     - 19.48
+     - 20.41
+     - 17.63
+     - 25 max (noise)
+   * - noise.white_uv
+     - 18.20
+     - 18.74
+     - 16.69
+     -
+   * - noise.flicker_uv
+     - 6.95
+     - 8.09
+     - 5.66
+     -
+   * - startup.startup_cycles
+     - 34
+     - 34
+     - 34
+     - 40 max (own row startup)
+
+The CI run of ``signoff run signoff/integrator.toml`` on a clean clone
+gave the same step, start-up and OTA figures to all printed digits, and
+noise.inband_uv of 19.54, 20.64 and 17.66 uVrms, within the scatter of
+section 3.4.
+
+Settling at slow-hot takes 130.5 ns on the DAC path, a margin of 13.0 %
+under the row, inside the 10 to 20 % that the design aims for. At the
+first bias of 0.9 uA the integrator settled in 145.9 ns at slow-hot
+(2.7 % margin) although the OTA bench gave 125.8 ns, because the stack's
+three series switches and the CMFB's coupling capacitors slow the
+integrator by about 20 ns. 1.0 uA gave 133.9 ns and 1.1 uA 123.7 ns, so
+1.05 uA was chosen. The gains lie within 1.0 % (input path) and 2.1 %
+(DAC path) of k = 0.5, against 5 %, and the DAC path's gain over the
+input path's is 1.028 at typical. The supply current is 20.8 uA against
+80 uA. The in-band noise is 20.41 uVrms at slow-hot (20.64 uVrms in CI), at
+least 17.4 % under the row. The step bench takes about 50 s a path at a corner, the start-up
+bench about 65 s, and the noise bench about 29 minutes with eight runs
+sharing the machine's eight cores, against the plan's budget of 5
+minutes (section 3.5).
+
+3.4 Noise against the hand figure
+---------------------------------
+
+The four runs of ``make study-noise`` at typical are listed below. The
+fourth had the OTA's current source set to zero.
+
+.. list-table:: Noise bench at typical, make study-noise
+   :header-rows: 1
+   :widths: 30 14 14 14 28
+
+   * - Run
+     - inband_uv
+     - white_uv
+     - flicker_uv
+     - Hand figure
+   * - 1
+     - 19.64
+     - 18.37
+     - 6.95
+     -
+   * - 2
+     - 19.56
+     - 18.28
+     - 6.95
+     -
+   * - 3
+     - 19.68
+     - 18.41
+     - 6.95
+     -
+   * - OTA source off
+     - 17.11
+     - 15.63
+     - 6.95
+     - kT/C 16.10 (ktc_uv)
+
+The three runs agree within 0.63 % of each other, against the 1.1 % rms
+that 4,000 cycles give. An earlier batch of the same four runs gave
+19.44, 19.54 and 19.48 uVrms, and 15.84 uVrms with the OTA's source off.
+With the source off the white part reads 2.9 % and 1.6 % under the
+16.10 uVrms of kT/C by hand in the two batches, 1.5 to 2.6 standard
+deviations of a single run. The integrator's own gains would make it read
+about 0.5 % high instead, so a bias of about 2 % is left unexplained. The
+solver is not its cause: a 100 uV differential step on vin moved the
+output by 49.45 uV at reltol 1e-3 with trtol 20 and by 49.45 uV at
+reltol 1e-4, a gain of 0.4945 either way. With the sizing code's OTA
+thermal part (7.35 uVrms at typical) the hand figure of the white part
+is 17.70 uVrms, and the bench reads 18.28 to 18.41 uVrms, 3.3 to 4.0 %
+above it. The total predicted by the sizing code is 18.93 uVrms against
+19.56 to 19.68 uVrms.
+
+3.5 Run time
+------------
+
+The noise transient of 4,030 cycles of a 132-device netlist (the
+integrator and the .noise network's OTA) takes about 0.35 s a cycle, so
+a run at one corner takes 20 to 29 minutes on one core, against the
+plan's 5 minutes. reltol 1e-3 and trtol 20 already make it three times
+faster than reltol 1e-4, and with every noise source off they leave
+0.3 nVrms of solver noise in band. KLU does not run .noise in ngspice. A
+maximum step of 5 or 20 ns and turning the second OTA's supply off
+during the transient changed the time by under 15 %. The three corners cost about 75 core-minutes in CI, which
+is more than the plan's whole noise budget of 15, so the trim row's share
+of a two-core CI must be found again when the quantizer is built.
+
+
+4. Not yet covered
 ==================
 
-The OTA has no layout, so no row is held after extraction. The
-integrator around it, its switched-capacitor CMFB, its step and noise
-benches and the conventional integrator are still to be built, as are the
-check of the loop bench's output common mode against the transient's and
-the measured current ratio. Each is open in signoff/pending. Neither the
-OTA's common-mode loop nor its start-up has been simulated with a real
-CMFB.
+Neither the OTA nor the integrator has a layout, so no row is held after
+extraction. The conventional integrator, the current ratio and the
+planted faults (CI doubled, half-width pair, opened series switch) are
+still to be built. Each is open in signoff/pending.

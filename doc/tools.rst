@@ -805,3 +805,58 @@ following table.
        aborted run must therefore check the value as well.
      - new
      - ``meas tran m avg v(a) from=2u to=3u`` after ``tran 1n 1u``
+
+
+12. Found while writing the integrator's benches
+================================================
+
+The facts below were found while benches/step.sp and benches/noise.sp
+were written and run in plain ngspice through studies/ngspice_run.py.
+They are listed in the following table.
+
+.. list-table:: Facts from the integrator's benches
+   :header-rows: 1
+   :widths: 6 60 10 24
+
+   * - No.
+     - Fact
+     - Status
+     - Command
+   * - 12.1
+     - A vector made by ``let`` belongs to the plot that was current, and
+       the next analysis makes a new current plot in which it is
+       unknown. A value that must pass from an ``op`` or ``noise`` run to
+       a later one is kept as a variable (``set name = $&vector``, read
+       back as ``$name``).
+     - new
+     - ``let x = 1``, ``ac ...``, ``print x`` fails
+   * - 12.2
+     - An ``op`` of a deck that holds the integrator fails gmin and source
+       stepping, because its virtual grounds and cmc have no DC path, and
+       ngspice falls back to a transient operating point. That fallback
+       left the 1 s common-mode loop of a second, separate OTA network
+       unsettled, and its .noise read 15 uV/rtHz. The noise bench keeps
+       the integrator's supply, clocks and bias at 0 V until its
+       transient.
+     - new
+     - ``op`` of benches/noise.sp with ``on = 1``
+   * - 12.3
+     - ``.option klu`` stops a ``noise`` analysis with "Noise simulation
+       is not (yet) supported with 'option KLU'".
+     - new
+     - ``noise`` with ``.option klu``
+   * - 12.4
+     - ``meas tran ... max`` and ``min`` over a window see only the
+       stored time points, so a window whose ends fall between points
+       misses the values there. The step bench adds the values found at
+       both ends of its 10 ns window.
+     - new
+     - stand-in case ``leak`` of tests/test_integrator_benches.py
+   * - 12.5
+     - ``linearize`` puts the saved vectors on a grid of the ``tran``
+       command's step from 0. With a step of an eighth of the clock
+       period, one grid point of each cycle falls at the same place in
+       phase 1, and a mask built from ``time`` with ``floor``, ``gt``,
+       ``lt`` and ``and`` picks them without a loop.
+     - new
+     - benches/noise.sp

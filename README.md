@@ -29,7 +29,8 @@ set-up on a fresh machine and run the work.
 | `make study-benches` | Runs the pair and mirror benches and the mirror's saturation window on the schematics at the three corners in plain ngspice (Layout primitives of sg13hv, sections 4.1 and 5.1) |
 | `make study-capacitors` | Runs the array and Ns cell benches on the schematics at the three corners in plain ngspice, and the Ns cell bench under other solver settings (Layout primitives of sg13hv, sections 6.1 and 7.1) |
 | `make study-devices` | Measures the hv MOS table (gm/ID, gate capacitance, flicker) at the three corners and writes studies/hv_devices.csv, which the sizing code reads |
-| `make study-ota` | Prints the sizing report, and runs the OTA's loop, step and noise benches on its schematic at the three corners and with a half-width input pair (Integrator sizing and the OTA schematic, sections 2.3 to 2.5) |
+| `make study-ota` | Prints the sizing report, and runs the OTA's loop, step and noise benches on its schematic at the three corners and with a half-width input pair (Low-power integrator on the schematic, sections 2.3 to 2.5) |
+| `make study-noise` | Runs the integrator's noise bench three times at typical for its scatter, and once with the OTA's source off against kT/C by hand (same datasheet, section 3.4); about 33 minutes on four cores |
 | `make clean` | Removes build/, the venv included |
 
 The Python packages are installed into a virtual environment of the clone,
@@ -55,8 +56,12 @@ CI runs `bash .ci/run`, which installs the system packages it uses (make,
 and python3-venv where `python3 -m venv` fails without it), runs `make
 test` and `make signoff`, and prints signoff/pending at the end. On a
 clean clone, with the venv made and its packages fetched from PyPI, one
-run took 77 s on the development machine (8 cores), with the OTA's
-benches on its schematic, against a limit of 60 minutes.
+run took 2,049 s (34 minutes) on the development machine (8 cores), with
+four other noise runs sharing it, against a limit of 60 minutes. The
+integrator's noise bench takes most of it, about 30 minutes a corner with
+the three corners run side by side (Low-power integrator on the
+schematic, section 3.5). On two cores the projected run is about 50
+minutes.
 
 ## Sign-off
 
@@ -69,7 +74,7 @@ built. The limits and corners are locked copies in signoff/*.limits.toml.
 | Configuration | Cells | State |
 |---|---|---|
 | signoff/primitives.toml | switch, guard_ptap, guard_nwell, diffpair, mirror, cap_array, ns_cap | SIGNOFF PASS |
-| signoff/integrator.toml | ota (schematic only) | SIGNOFF OPEN: the OTA's rows are met on the schematic and pending until its layout; the integrator's rows are pending until it is built |
+| signoff/integrator.toml | ota, integrator (schematics only) | SIGNOFF OPEN: every row is met on the schematic and pending until the layouts |
 | signoff/quantizer.toml | comparator, quantizer | not written yet (pending quantizer:*) |
 
 The locked files are checked with `signoff lock`. When it reports a
@@ -117,7 +122,7 @@ run read nscell.error_pct of 1.708, 1.564 and 1.845 %.
 | cap_array | 5880.6 |
 | ns_cap | 4558.7 |
 
-## Sizing and the OTA
+## Sizing, the OTA and the integrator
 
 The integrator's sizing is code. frontend/equations.py holds the paper's
 feedback factor, load and noise expressions, and frontend/ota_model.py
@@ -126,17 +131,28 @@ device table. The report is printed by
 
     build/venv/bin/python -m frontend.sizing --report
 
-The folded-cascode OTA (xschem/ota.sch) has its schematic only. The
-figures below come from `signoff run signoff/integrator.toml` on that
-schematic, as written to build/signoff/integrator/spec/values.csv by the
-CI run on a clean clone.
+The folded-cascode OTA (xschem/ota.sch) and the low-power integrator
+(xschem/integrator.sch) have their schematics only. The figures below
+come from `signoff run signoff/integrator.toml` on those schematics, as
+written to build/signoff/integrator/spec/values.csv by the CI run on a
+clean clone. Where a bench prints a figure for each path, the worse is
+given.
 
 | Figure | Typical | Slow-hot | Fast-cold | Limit |
 |---|---|---|---|---|
-| loop.gain_db | 85.90 | 85.36 | 86.45 | 60 min |
-| ota_step.settle_ns | 118.2 | 125.8 | 110.5 | 150 max (own row) |
-| ota_step.supply_ua | 17.82 | 17.77 | 17.88 | 80 max (own row) |
-| ota_noise.flicker_uv | 6.95 | 8.10 | 5.65 | 14.0 max (own row) |
+| loop.gain_db | 85.68 | 85.06 | 86.29 | 60 min |
+| step.settle_ns | 112.4 | 130.5 | 96.2 | 150 max |
+| step.gain | 0.5095 | 0.5086 | 0.5107 | 0.475 to 0.525 |
+| step.supply_ua | 20.77 | 20.72 | 20.82 | 80 max |
+| noise.inband_uv | 19.54 | 20.64 | 17.66 | 25 max |
+| step.cm_gap_mv | 0.85 | 1.52 | 1.26 | 20 max (own row) |
+| startup.startup_cycles | 34 | 34 | 34 | 40 max (own row) |
+| ota_step.settle_ns | 102.3 | 108.9 | 95.8 | 150 max (own row) |
+| ota_step.supply_ua | 20.77 | 20.72 | 20.83 | 80 max (own row) |
+| ota_noise.flicker_uv | 6.94 | 8.09 | 5.66 | 14.0 max (own row) |
+
+The input path's gains are 0.4954, 0.4958 and 0.4949. trnoise does not
+repeat, so noise.inband_uv moves by up to about 0.6 % between runs.
 
 ## Models and corners
 
