@@ -76,6 +76,9 @@ Xloop lgp lgn loutp loutn lcmc lcmbias ibiasl vddl vss ota
 
 .option reltol=1e-4 chgtol=1e-17
 
+.csparam tper = {tper}
+.csparam nstep = {nstep}
+
 .control
 * Placeholders
 let before = 1e9
@@ -91,8 +94,6 @@ let sampled = 1e9
 * Step cycle
 * Phase 2 of cycle nstep runs from t2 to its end; the output is read
 * 1 ns before p2 starts to fall.
-let tper = 390.625e-9
-let nstep = 30
 let start = nstep * tper
 let stop = start + tper
 let held = start - tper

@@ -9,6 +9,8 @@ from pathlib import Path
 
 import pytest
 
+from frontend import sizing
+
 from test_benches import (BENCHES, CASES, PARAM, BenchError, deck_unit_side, mim_ff, run_bench,
                           standin_parameters, standin_with, substituted)
 from test_ota_benches import (BOLTZMANN, FLICKER_TOLERANCE, KELVIN, OTA_STANDIN, flicker_uv,
@@ -39,6 +41,28 @@ def deck_values(path):
 
 NOISE   = deck_values(NOISE_DECK)
 STARTUP = deck_values(STARTUP_DECK)
+
+
+# ------------------------------------------------------------------
+# Deck parameters against the sizing code
+# ------------------------------------------------------------------
+def test_noise_deck_is_the_sizing():
+    design = sizing.INTEGRATOR
+    sizes = sizing.sizes()
+    assert NOISE["ibias"] == pytest.approx(sizes["ota_ibias_ua"] * 1e-6, rel=1e-9)
+    assert NOISE["cnext"] == pytest.approx(design["cnext"], rel=1e-9)
+    assert NOISE["ns"] == design["ns"]
+    assert NOISE["k"] == design["k"]
+    assert NOISE["osr"] == design["osr"]
+    assert NOISE["ci"] == pytest.approx(design["cs"] / (design["k"] * design["ns"]), rel=1e-9)
+    assert NOISE["cst"] == pytest.approx(design["cs"] / design["ns"] ** 2, rel=1e-9)
+    assert NOISE["ccm"] == pytest.approx(1e-15 * mim_ff(sizes["cmfb_cap_w"]), rel=0.02)
+    assert deck_unit_side(NOISE_DECK.read_text()) == sizes["ns_unit_w"]
+
+
+def test_startup_deck_is_the_sizing():
+    assert STARTUP["ibias"] == pytest.approx(sizing.sizes()["ota_ibias_ua"] * 1e-6, rel=1e-9)
+    assert STARTUP["cnext"] == pytest.approx(sizing.INTEGRATOR["cnext"], rel=1e-9)
 
 
 # ------------------------------------------------------------------
