@@ -14,7 +14,7 @@ CONFIGS     ?= $(wildcard signoff/*.toml)
 SIGNOFF      = $(filter-out %.limits.toml,$(CONFIGS))
 STUDY        = build/study
 
-.PHONY: all setup tools sizes netlist layout rings signoff test study-switch study-dummies study-benches study-capacitors study-devices study-ota study-noise clean
+.PHONY: all setup tools sizes netlist layout rings signoff test study-switch study-dummies study-benches study-capacitors study-devices study-ota study-noise study-drains clean
 
 all: signoff
 
@@ -90,6 +90,12 @@ study-dummies: setup
 study-benches: setup
 	$(PYTHON) -m frontend.netlist diffpair mirror
 	$(PYTHON) studies/primitive_benches.py
+
+# Pair drain capacitance by the bench's AC run and by a step charge, on
+# the schematic and the extracted cell; needs a finished make signoff
+study-drains: setup
+	$(PYTHON) -m frontend.netlist diffpair
+	$(PYTHON) studies/drain_capacitance.py
 
 # Array and Ns cell benches on the schematics at the three corners, and
 # the Ns cell bench under other solver settings

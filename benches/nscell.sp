@@ -80,7 +80,7 @@ if abs(charge) < 1
       let ideal = 2 * swing * (2 * unit) / 4
       let q_fc = 1e15 * charge
       let cunit_ff = 1e15 * unit
-      let error_pct = 100 * abs(charge - ideal) / ideal
+      let error_pct = 100 * abs(charge - ideal) / abs(ideal)
       print q_fc
       print cunit_ff
       print error_pct

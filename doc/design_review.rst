@@ -541,9 +541,11 @@ With the seven primitive test cells signed off, their layouts were read in
 KLayout, their figures were checked by second simulations and by hand, 63
 cells of other sizes were drawn and run through DRC and LVS, and 24 code
 faults were drawn at random and run through the tests and sign-off. Eight
-findings changed the plan or ask for repairs. The repairs are not made
-yet, and the own rows that they add (the two-path ratio, the third
-harmonic and the array coupling) are not yet part of the sign-off.
+findings changed the plan or ask for repairs. The repairs of the pair and
+of the benches (findings 28, 30 and 31) are made, with the own row
+pair_drain_balance beside them. The own rows of the Ns cell and the
+array (the two-path ratio, the third harmonic and the array coupling) are
+not yet part of the sign-off.
 
 The eight findings are listed below.
 
@@ -625,8 +627,11 @@ The eight findings are listed below.
        parameters, so the effect cannot be simulated.
      - An edge-effect offset that no model shows.
      - The order abbabaab, with equal end positions and moments.
-     - A test of the pattern's moments, not yet written. The pair still
-       draws abba, repeated.
+     - tests/test_pair_placement.py reads the unit positions of each
+       device from the drawn pair at 8, 12 and 16 fingers a side and
+       holds both moments and one end unit each. The diffpair test cell
+       draws abbabaab and passes sign-off (Layout primitives of sg13hv,
+       sections 4 and 8).
    * - 29
      - The plan's reason for the NMOS input pair (half the flicker) is
        wrong.
@@ -637,8 +642,14 @@ The eight findings are listed below.
      - A noise budget built on it would be short.
      - The NMOS pair stays for its gm/ID (23 against 16), and the flicker
        budget uses the measured density.
-     - The noise bench on the OTA schematic gives the density. The
-       in-band figure is open as ``plan:row:noise``.
+     - The project's noise figures come from the kit's models, never
+       from the plan's ratio. The sizing code takes each device's flicker
+       density at 100 Hz and its exponent from the hv device table of
+       ``make study-devices`` (.noise of single devices at their current
+       density). The OTA's noise bench (ota_noise) and the integrator's
+       noise bench measure the schematic with .noise and a transient,
+       and the in-band figure is held on the schematic until the
+       integrator is extracted (``plan:row:noise``).
    * - 30
      - 10 of 20 drawn code faults survive.
      - 24 faults drawn with a fixed seed from 195 sites gave 4 without
@@ -648,13 +659,18 @@ The eight findings are listed below.
        array and array lines no longer rotated between rows.
      - A wrong bench or layout passes CI.
      - A test for each survivor that matters, named in the repair issue.
-     - The next draw, with a new seed. Not yet run.
+     - Each of the five survivors outside the array is a patch in
+       tests/cases/ that a test applies to a copy of the project
+       (section 5.1). The array's extra dummy row and unrotated lines go
+       to the array's redraw. The next draw, with a new seed, is not run.
    * - 31
      - The Ns cell bench prints a negative error for a negative step.
      - error_pct divides by the signed ideal charge.
      - A wrong figure, which sign-off fails only because it is negative.
      - Divide by the magnitude of the ideal charge.
-     - A stand-in case of a negative step, not yet written.
+     - Stand-in cases of a negative step in tests/test_benches.py, for
+       matched and unequal units, and a case that the signed division
+       fails.
 
 The pair's offset sigma with the kit's mismatch was 1.6 mV (600 samples,
 1.58 mV by Pelgrom), and the 1:4 mirror's 2.1 %, both for the design of
@@ -662,6 +678,49 @@ the OTA and the comparator. The bench sign and scale were checked with
 known shifts. A 2 mV gate shift on either side moved pair.offset_mv by
 +2.000 and -2.000 mV, and a 1 % wider output mirror moved mirror.error_pct
 by 0.96 points.
+
+5.1 Planted faults of the repairs
+---------------------------------
+
+The five faults of finding 30 that lie outside the array are kept as
+patches in tests/cases/, each starting with a line that calls it a
+deliberate test bug. The table below lists each with the check that
+catches it. Every one was caught when the tests and sign-off were run on
+this revision.
+
+.. list-table:: Planted faults of the repairs
+   :header-rows: 1
+   :widths: 26 34 40
+
+   * - Patch
+     - Fault
+     - Caught by
+   * - nscell_p2_late
+     - p2 falls 5 ns after p2d in the Ns cell bench
+     - tests/test_nscell_clocks.py, which holds the bench's clock order
+       against the cell's
+   * - mirror_length_halved
+     - the mirror's length halved in the sizing source
+     - tests/test_datasheet.py, which holds the datasheet's size tables
+       to the sizing source
+   * - pair_tail_doubled
+     - the pair bench's tail current doubled
+     - tests/test_datasheet.py, which holds the datasheet's bias tables
+       to the benches
+   * - pair_outer_source_deleted
+     - the pair's outer source track left out
+     - the [[fault]] entry of signoff/primitives.toml, failing
+       pair_drain_balance at every corner, and the track-order test of
+       tests/test_pair_placement.py
+   * - array_schematic_raw_sizes
+     - the array's schematic generator, run as a program, crashes on the
+       sizes without the dummy count
+     - tests/test_netlist.py, which runs the program into a temporary
+       folder and compares its output with xschem/cap_array.sch
+
+The generator itself ran as a program without error on this revision;
+the KeyError of the draw came from its planted fault. No fault of the
+five passed, so none is listed as a miss.
 
 
 6. Review of that revision

@@ -137,9 +137,9 @@ at the widths below.
 2.1 Switch bench
 ----------------
 
-benches/switch.sp holds two copies of the switch. The first is closed and
-has 1 mV across it, and its input is swept from 1.25 V to 2.05 V in 10 mV
-steps for the largest on-resistance (ron_ohm). The second has 0.5 pF on b
+benches/switch.sp holds two copies of the switch. The first is closed
+with Vdrop across it, and its input is swept from 1.25 V to 2.05 V in
+10 mV steps for the largest on-resistance (ron_ohm). The second has 0.5 pF on b
 and is run once for each of nine input levels from 1.25 V to 2.05 V. It is
 closed from the start and opens at 40 ns, with clk falling and clkb rising
 in 1 ns. The hold step is v(b) - v(a) 15 ns later, and injection_mv is the
@@ -149,6 +149,41 @@ the next 35 ns, as a share of the step. The bench runs with reltol 1e-5.
 On the extracted switch at the typical corner, reltol 1e-6 with a four
 times smaller time step moved injection_mv by 0.6 % (0.1366 to 0.1374 mV)
 and feedthrough_pct by under 0.01 %.
+
+The sources of the bench are given in the following table, with their DC
+values. The sweep and the nine levels replace the values of Vron and
+Vlevel.
+
+.. list-table:: Switch bench bias
+   :header-rows: 1
+
+   * - Source
+     - Value
+     - Function
+   * - Vdd
+     - vdd
+     - supply of the corner
+   * - Vss
+     - 0 V
+     - ground and p-tap rings
+   * - Vclk
+     - vdd
+     - clk, falls when the switch opens
+   * - Vclkb
+     - 0 V
+     - clkb, rises when the switch opens
+   * - Vron
+     - 1.25 V
+     - input of the first copy, swept
+   * - Vdrop
+     - 1 mV
+     - drop across the first copy, reads its current
+   * - Vlevel
+     - 1.25 V
+     - input level of the second copy
+   * - Vstep
+     - 0 V
+     - step on the input of the second copy
 
 The bench prints nothing unless all 81 sweep points converged and every
 measure of the nine runs replaced its placeholder. tests/test_benches.py
@@ -381,8 +416,19 @@ so the dummy is off.
      - abab...
      - a multiple of 2
    * - centroid
-     - abba, repeated
-     - a multiple of 4
+     - abbabaab, repeated, led by ababbbaaabab where the units a side are
+       not a multiple of 4
+     - a multiple of 4, at least 8
+
+In the centroid order both devices have the same sum of unit positions
+and the same sum of their squares, so their first and second moments
+about the row's middle are equal, and each device holds one of the two
+end units beside the dummies. The kit's models have no diffusion-length
+parameters, so an edge effect on the end units cannot be simulated and is
+balanced by the order instead. An order with these properties exists for
+an even number of units a side from four up, and for no other count. The
+repeated abba used before gave both end units to device a and second
+moments of 48.1 against 32.9 um^2 in the test cell.
 
 The gate pads of each unit are joined over its drain strip and rise on
 Metal1 to two Metal2 gate tracks above the row, ga nearest. The source and
@@ -392,11 +438,14 @@ tracks and lands with a via on each track of its own net, and every gate
 riser runs past both gate tracks. Each side therefore has the same length
 of Metal1 on its drain and gate, crosses the same tracks, and has its
 drain track between the other drain and a source track. The tracks leave
-the cell on the left, out past the guard ring.
+the cell on the left, out past the guard ring. The outer source track
+runs out beside db's lead as the inner one does beside da's, so both
+drain leads have the same neighbours. Without that run the extracted db
+carried 0.24 fF less than da.
 
-The generator refuses an unknown pattern, a finger count that is odd,
-under 2 or, for centroid, not a multiple of 4, and any device that the
-core refuses. The row is one device of 2 fingers + 2 per side, so a side
+The generator refuses an unknown pattern, a finger count that is odd or
+under 2, for centroid one that is not a multiple of 4 or is under 8, and
+any device that the core refuses. The row is one device of 2 fingers + 2 per side, so a side
 can have at most 49 fingers. A guard ring must be a p-tap ring around
 NMOS or an n-well ring around PMOS, and the ring's net becomes the body
 port. Without a ring the parent cell must tap the body.
@@ -445,9 +494,9 @@ device of two fingers.
 4.1 Pair bench
 --------------
 
-benches/pair.sp sinks an ideal 10 uA tail from s and holds both drains at
-2.5 V through two identical sources, which read the drain currents. The
-gates sit at 1.65 V plus and minus half the input difference. The
+benches/pair.sp sinks an ideal tail current from s and holds both drains
+through two identical sources, which read the drain currents. The gates
+sit at the common mode plus and minus half the input difference. The
 difference is swept from -25.025 mV to +25 mV in 25 uV steps, and
 offset_mv is the magnitude of the difference at which the two drain
 currents are equal, interpolated by ``meas``. offset_signed_mv gives its
@@ -458,13 +507,66 @@ the balance lies outside that span or the sweep stops short. It runs with
 reltol 1e-7, because 1 uV of offset moves the 5 uA drain currents by only
 about 1e-4 uA.
 
+The sources of the bench are given in the following table.
+
+.. list-table:: Pair bench bias
+   :header-rows: 1
+
+   * - Source
+     - Value
+     - Function
+   * - Vdd
+     - vdd
+     - supply of the corner
+   * - Vss
+     - 0 V
+     - ground and p-tap ring
+   * - Itail
+     - 10 uA
+     - tail, from s to vss
+   * - Vcm
+     - 1.65 V
+     - input common mode
+   * - Vdiff
+     - 0 V
+     - input difference, swept
+   * - Vda, Vdb
+     - vdd - 2.5 V
+     - drain bias, read the drain currents
+
+The same bench measures each drain's capacitance to all other nets, with
+the pair at its operating point. A 1 F capacitor holds s for the AC runs
+and is open in the DC sweep. In two AC runs at 1 MHz, 1 V of drive on
+Vda and then on Vdb moves one drain while every other net is held, and
+the imaginary part of the drawn current over 2 pi f is the capacitance
+(drain_da_ff, drain_db_ff). drain_balance_ff is the magnitude of their
+difference and is held by the own row pair_drain_balance at 0.5 fF. The
+comparator's integrating nodes will hang on such drains, where a
+femtofarad of imbalance is worth tens of millivolts. Nothing is printed
+unless both capacitances are positive and under 1 nF.
+
 tests/test_benches.py runs the bench in plain ngspice on an ideal stand-in
 (tests/cases/pair_standin.sp) of two square-law sources with a built-in
 offset and the same channel-length modulation on both drains. Offsets of
 +0.30, -0.30, +0.45 and -0.45 mV must read their magnitude within 0.1 uV,
 and +/-24.99 mV must read 24.99 mV. At +/-25.01 mV the bench must print
-nothing. The offset without its magnitude, a drain source 0.1 V apart and
-a sweep one step short are caught by the same tests.
+no offset. The offset without its magnitude, a drain source 0.1 V apart and
+a sweep one step short are caught by the same tests. The stand-in also
+carries a capacitor from each drain to ground and one between the drains.
+Both drains must read their own capacitor plus the coupling within
+1e-4 fF, with either drain the larger by 0.4 fF and by 10 %, a balance of
+0.01 fF either side of the limit must be judged on the right side, a
+dropped sign must print no capacitance, and a first drain left driven in
+the second run must be seen in the second figure.
+
+The AC figure was compared once with a second method, studies/drain_charge.sp,
+which raises da by 10 mV in 1 ns and integrates the charge that it draws,
+less the step of current through the output conductance. ``make
+study-drains`` ran both at the typical corner. The charge method read
+15.317 fF on the schematic against 15.332 fF by AC, and 25.973 fF on the
+extracted cell of the sign-off run against 25.980 fF, both within 0.1 %.
+Of the extracted 26 fF, about 10.6 fF is wiring, mostly to s (6.3 fF)
+and to the other drain (4.3 fF).
 
 The figures below were run by ``make study-benches``
 (studies/primitive_benches.py) on the schematic netlist in plain ngspice
@@ -490,8 +592,9 @@ times of one ngspice run on one thread.
      - 0.5 max
      -
 
-The schematic is symmetric, so its offset is nil. The row pair_offset is
-judged on the extracted cell, whose figures are in section 6. The
+The schematic is symmetric, so its offset is nil. The rows pair_offset
+and pair_drain_balance are judged on the extracted cell, whose figures
+are in section 8. The
 same study places a voltage source in series with the gate of device a
 on a copy of the netlist. At the typical corner the bench read back
 +20 mV, -20 mV and +5 uV as 20, -20 and 0.005 mV to six digits.
@@ -623,12 +726,39 @@ fingers together.
 5.1 Mirror bench
 ----------------
 
-benches/mirror.sp feeds an ideal 5 uA from vdd into ref, holds casc at
-1.32 V and sweeps out from 0.8 V to 3.3 V in 10 mV steps. error_pct is
-the worst of abs(I(out) - 4 I(ref)) / (4 I(ref)) over the sweep, in
-percent. The bench prints nothing unless all 251 points converged. It
+benches/mirror.sp feeds an ideal reference current from vdd into ref,
+holds casc at a fixed bias and sweeps out from 0.8 V to 3.3 V in 10 mV
+steps. error_pct is the worst of abs(I(out) - 4 I(ref)) / (4 I(ref)) over
+the sweep, in percent. The bench prints nothing unless all 251 points converged. It
 runs with reltol 1e-7, because at the default of 1e-3 a B source's
 current settled 0.04 % off (Tool behaviour, 4.11).
+
+The sources of the bench are given in the following table.
+
+.. list-table:: Mirror bench bias
+   :header-rows: 1
+
+   * - Source
+     - Value
+     - Function
+   * - Vdd
+     - vdd
+     - supply of the corner
+   * - Vss
+     - 0 V
+     - ground and p-tap ring
+   * - Iref
+     - 5 uA
+     - reference current, from vdd into ref
+   * - Vref
+     - 0 V
+     - reads the reference current
+   * - Vcasc
+     - 1.32 V
+     - cascode gate bias (casc)
+   * - Vout
+     - 0.8 V
+     - output, swept
 
 The bias and the range were chosen from studies/mirror_window.sp, which
 sweeps casc and out on the schematic at each corner and reads the
@@ -880,15 +1010,36 @@ compares the units and sizes of each capacitor in the netlist with the
 sizing code. Schematics written with one unit more or fewer in ci, cs1
 or the dummies are reported as mismatches.
 
-benches/array.sp holds every plate at 1.65 V through a source of its
-own. For each capacitor in turn, the source on its top plate carries 1 V
-of AC drive at 1 MHz, and the source on its bottom plate reads the
-current that reaches it. The capacitance is the imaginary part of that
+benches/array.sp holds every plate at the common mode through a source
+of its own. For each capacitor in turn, the source on its top plate
+carries 1 V of AC drive at 1 MHz, and the source on its bottom plate
+reads the current that reaches it. The capacitance is the imaginary part of that
 current over 2 pi f, so strays to VSS and coupling from another
 capacitor's top plate do not count. error_pct is the worst over all
 pairs of abs((Ci/ni) / (Cj/nj) - 1) in percent, with the drawn unit
 counts ni of 4, 4 and 8, and cs1_ff, cs2_ff and ci_ff are printed beside
 it. Nothing is printed unless all three capacitances are positive.
+
+The sources of the bench are given in the following table.
+
+.. list-table:: Array bench bias
+   :header-rows: 1
+
+   * - Source
+     - Value
+     - Function
+   * - Vdd
+     - vdd
+     - supply of the corner
+   * - Vss
+     - 0 V
+     - ground, dummies and p-tap ring
+   * - Vcs1_top, Vcs2_top, Vci_top
+     - 1.65 V
+     - top plates, AC drive in their own run
+   * - Vcs1_bot, Vcs2_bot, Vci_bot
+     - 1.65 V
+     - bottom plates, read the current
 
 tests/test_benches.py runs the bench on an ideal stand-in
 (tests/cases/array_standin.sp) with an error on the units of each
@@ -1161,12 +1312,45 @@ dummies on b.
      - switch
      - a y2, b out, clk p2, clkb p2b
 
-benches/nscell.sp holds vcm at 1.65 V, vin at 1.9 V and vdac at 1.4 V, so
-vin - vdac is 0.5 V about the common mode. An ideal voltage source holds
-out at 1.65 V as the virtual ground and reads the charge that the stack
-draws from it. The clocks are ideal pulses at 2.56 MHz with 1 ns edges,
-and each complement is the exact inverse of its phase. The edges within
-each 390.625 ns period are given in the following table.
+benches/nscell.sp holds vin and vdac 0.5 V apart about the common mode
+vcm. An ideal voltage source holds out at the common mode as the virtual
+ground and reads the charge that the stack draws from it. The sources
+other than the clocks are given in the following table.
+
+.. list-table:: Ns cell bench bias
+   :header-rows: 1
+
+   * - Source
+     - Value
+     - Function
+   * - Vdd
+     - vdd
+     - supply of the corner
+   * - Vss
+     - 0 V
+     - ground and p-tap rings
+   * - Vcm
+     - 1.65 V
+     - common mode (vcm)
+   * - Vin
+     - 1.9 V
+     - input (vin)
+   * - Vdac
+     - 1.4 V
+     - DAC level (vdac)
+   * - Vground
+     - 1.65 V
+     - virtual ground on out, reads the charge
+   * - Vunit_top
+     - 1.65 V
+     - top plate of the reference unit, AC drive
+   * - Vunit_bot
+     - 1.65 V
+     - bottom plate of the reference unit, reads its current
+
+The clocks are ideal pulses at 2.56 MHz with 1 ns edges, and each
+complement is the exact inverse of its phase. The edges within each
+390.625 ns period are given in the following table.
 
 .. list-table:: Ns cell bench clocks
    :header-rows: 1
@@ -1196,9 +1380,10 @@ out switch injects when it opens is counted. The swing vin - vdac is read
 when p1 opens. A cap_cmim of the cell's unit size is placed in the bench
 as a reference, and its capacitance Cunit (cunit_ff) is read in the same
 run from an AC point at 1 MHz. error_pct is
-abs(q - Ns (vin - vdac) Cs / Ns^2) over the ideal charge, in percent, with
-Ns = 2 and Cs = 2 Cunit, so the corner's spread of the MIM does not count
-as transfer error. Nothing is printed unless every measure succeeded.
+abs(q - Ns (vin - vdac) Cs / Ns^2) over the magnitude of the ideal charge,
+in percent, with Ns = 2 and Cs = 2 Cunit, so the corner's spread of the
+MIM does not count as transfer error. It is positive for a step of either
+sign. Nothing is printed unless every measure succeeded.
 The bench runs with reltol 1e-4 and chgtol 1e-17 C (Tool behaviour,
 4.13).
 
@@ -1210,10 +1395,21 @@ match it within 0.01 % and error_pct within 0.01 percentage points for
 matched units, units 10 % apart, units of half the size (50 %), and units
 3.1 % and 2.9 % large, which lie on either side of the 3 % limit. A
 stand-in with the vin and vdac switches swapped moves the charge with the
-wrong sign and must read 200 %. An integration window in phase 1 (100 %)
-and a dropped sign (200 %) are caught, and a measure past the end of the
-run prints no figure. A missing, cut, empty or unbalanced stand-in, or
-one without .ends, must fail.
+wrong sign and must read 200 %. With vin and vdac swapped (1.4 V and
+1.9 V), error_pct must match the hand value for matched and for unequal
+units, and the division by the signed ideal charge is caught. An
+integration window in phase 1 (100 %) and a dropped sign (200 %) are
+caught, and a measure past the end of the run prints no figure. A
+missing, cut, empty or unbalanced stand-in, or one without .ends, must
+fail.
+
+tests/test_nscell_clocks.py reads the eight pulse sources, the run and
+the integration window from the deck and holds the clock order. Each of
+p1 and p2 must finish falling before its delayed copy starts to fall in
+every period, no phase 1 clock may be above VDD/2 while a phase 2 clock
+is, and each complement must have its phase's timing with the levels
+swapped. The window must hold the falls of p2 and p2d of the second
+period and start after p1d of that period has fallen.
 
 By hand, Cunit at cap_typ is 1.5 fF/um^2 x (18.2 um)^2 +
 0.04 fF/um x 4 x 18.2 um = 499.77 fF, so Cs is 999.54 fF and the ideal
@@ -1428,9 +1624,14 @@ the following table.
      - fast-cold
      - Limit
    * - pair_offset (mV)
-     - 0.00227
-     - 0.00230
-     - 0.00224
+     - 0.00031
+     - 0.00031
+     - 0.00031
+     - 0.5 max
+   * - pair_drain_balance (fF)
+     - 0.0139
+     - 0.0139
+     - 0.0139
      - 0.5 max
    * - mirror_error (%)
      - 0.576
@@ -1447,9 +1648,15 @@ in one ``signoff run --only drc,lvs`` on a scratch configuration, against
 SPICE netlists of their devices placed in build/netlist for that run.
 They are not signed off.
 
-The extracted pair's offset is negative at every corner (offset_signed_mv
-of -0.0023 mV), where the schematic's is nil, so the layout adds about
-2 uV. That is two hundred times under the row.
+The pair figures are from ``signoff run signoff/primitives.toml`` on the
+abbabaab pair with both source tracks led out. The extracted pair's
+offset is positive at every corner (offset_signed_mv of 0.00031 mV),
+where the schematic's is nil, so the layout adds about 0.3 uV. With the
+repeated abba it was -0.0023 mV. The drains carry 25.980 and 25.994 fF at
+typical, 26.150 and 26.163 fF at slow-hot and 25.825 and 25.839 fF at
+fast-cold. With the outer source track left out (the planted fault
+pair_outer_source_deleted) the balance reads about 3.1 fF at every
+corner, and the row fails.
 
 Devices are placed by their cores, without the n-well that the PMOS
 generator draws 0.62 um past the diffusion, so the two PMOS share one well

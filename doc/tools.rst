@@ -860,3 +860,39 @@ They are listed in the following table.
        ``lt`` and ``and`` picks them without a loop.
      - new
      - benches/noise.sp
+
+
+13. Found while repairing the pair and the benches
+==================================================
+
+The facts below were found while the pair bench got its drain
+capacitance and the planted faults were written as patches. They are
+listed in the following table.
+
+.. list-table:: Facts from the repairs
+   :header-rows: 1
+   :widths: 6 60 10 24
+
+   * - No.
+     - Fact
+     - Status
+     - Command
+   * - 13.1
+     - ``alter @Vname[acmag] = 1`` gives a DC source its AC drive between
+       two ``ac`` runs of one deck, and ``= 0`` takes it off again, so one
+       deck can drive each drain in turn while the other stays held.
+     - new
+     - benches/pair.sp
+   * - 13.2
+     - A 1 F capacitor from a node to ground is open in a DC sweep and
+       holds the node at 1 MHz to well under a microvolt, so an AC run
+       can hold the pair's source without moving its bias.
+     - new
+     - benches/pair.sp
+   * - 13.3
+     - ``git apply`` works in a folder that is not a repository, and
+       skips text above the first ``diff`` line, so a planted fault's
+       patch can open with its own description.
+     - new
+     - tests/faults.py
+

@@ -27,21 +27,33 @@ def units(fingers):
     return fingers // UNIT_FINGERS
 
 
+# Blocks of the centroid order. In each, a and b hold positions of equal
+# sum and equal sum of squares, and the block starts with a and ends with
+# b, so blocks in a row keep both moments equal and the two end units
+# split between the devices. No such order exists for two units a side.
+CENTROID_BLOCK = "abbabaab"
+CENTROID_LEAD  = "ababbbaaabab"
+CENTROID_LEAST = 4 * UNIT_FINGERS
+
+
 def pattern(name, fingers):
     """Order of the units of devices a and b along the row.
 
-    interdigitated is abab..., centroid is abba repeated, which puts both
-    devices' centroids at the middle of the row.
+    interdigitated is abab... centroid repeats abbabaab, led by
+    ababbbaaabab where the unit count a side is not a multiple of four, so
+    both devices have the same first and second moments of position about
+    the row's middle and one end unit each.
     """
     if name not in PATTERNS:
         raise PatternError(f"unknown pattern {name!r}; known: {', '.join(PATTERNS)}")
     count = units(fingers)
     if name == "interdigitated":
         return ["a", "b"] * count
-    if count % 2:
-        raise PatternError(f"common centroid needs a multiple of {2 * UNIT_FINGERS} fingers "
-                           f"per device, got {fingers}")
-    return ["a", "b", "b", "a"] * (count // 2)
+    if count % 2 or fingers < CENTROID_LEAST:
+        raise PatternError(f"common centroid needs fingers a multiple of {2 * UNIT_FINGERS} "
+                           f"and at least {CENTROID_LEAST}, got fingers = {fingers}")
+    lead = CENTROID_LEAD if count % 4 else ""
+    return list(lead + CENTROID_BLOCK * ((count - len(lead) // 2) // 4))
 
 
 # ==================================================================
@@ -143,6 +155,12 @@ def pair(model, w, l, fingers, pattern_name="centroid", guard=None, name="diffpa
     left = outside.x0 - PORT_REACH
     for net in ("ga", "gb", "da", "db", "s"):
         route.lead_out(cell, net, tracks[net], left)
+
+    # The outer source track runs out beside db's lead as the inner one
+    # does beside da's, so both drain leads have the same neighbours.
+    for net, track in below:
+        if track is not tracks[net]:
+            cell.paint("metal2", Rect(left, track.y0, track.x0, track.y1))
     if body is not None:
         pin = cell.pins[f"ring_{body}"]
         cell.port(body, pin.layer, pin.rect)

@@ -372,7 +372,9 @@ def standin_with(path, folder, **changes):
 # ------------------------------------------------------------------
 PAIR_DECK    = BENCHES / "pair.sp"
 PAIR_STANDIN = CASES / "pair_standin.sp"
-PAIR_FIGURES = ("offset_mv", "offset_signed_mv")
+PAIR_FIGURES = ("offset_mv", "offset_signed_mv", "drain_da_ff", "drain_db_ff", "drain_balance_ff")
+PAIR_OFFSETS = PAIR_FIGURES[:2]
+PAIR_DRAINS  = PAIR_FIGURES[2:]
 
 # Bench conditions
 PAIR_SWEEP_END = 25e-3
@@ -382,9 +384,19 @@ PAIR_SWEEP_END = 25e-3
 OFFSET_TOLERANCE = 1e-4
 
 
-def pair_run(folder, offset, deck=None):
-    standin, _ = standin_with(PAIR_STANDIN, folder, offset=offset)
-    return run_bench(deck or PAIR_DECK.read_text(), standin, folder, PAIR_FIGURES)
+# Drain capacitances in fF, to 1e-4 fF
+DRAIN_TOLERANCE = 1e-4
+
+
+def pair_run(folder, offset, deck=None, figures=PAIR_FIGURES, **changes):
+    standin, _ = standin_with(PAIR_STANDIN, folder, offset=offset, **changes)
+    return run_bench(deck or PAIR_DECK.read_text(), standin, folder, figures)
+
+
+def drains_run(folder, da_ff, db_ff, cross_ff=2.0, deck=None):
+    values = pair_run(folder, 0.30e-3, deck, cap_da=da_ff * 1e-15, cap_db=db_ff * 1e-15,
+                      cap_cross=cross_ff * 1e-15)
+    return {name: value for name, [value] in values.items() if name in PAIR_DRAINS}
 
 
 # Faults
@@ -398,6 +410,15 @@ def drains_apart(deck):
 
 def sweep_cut_short(deck):
     return substituted(deck, "dc Vdiff -25.025m 25m 25u", "dc Vdiff -25.025m 24.975m 25u")
+
+
+def drain_sign_dropped(deck):
+    deck = substituted(deck, "let cap = -imag(i(Vda))", "let cap = imag(i(Vda))")
+    return substituted(deck, "let cap_db = -imag(i(Vdb))", "let cap_db = imag(i(Vdb))")
+
+
+def first_drain_left_driven(deck):
+    return substituted(deck, "alter @Vda[acmag] = 0\n", "")
 
 
 # Equal sizes of both signs, then unequal sizes with either sign the larger
@@ -422,7 +443,7 @@ def test_pair_offset_past_sweep_end_prints_nothing(offset, tmp_path):
     with pytest.raises(BenchError, match="ngspice error .*out of interval"):
         pair_run(tmp_path, offset)
     log = (tmp_path / "bench.log").read_text()
-    assert not any(f"{name} = " in log for name in PAIR_FIGURES)
+    assert not any(f"{name} = " in log for name in PAIR_OFFSETS)
 
 
 def test_pair_signed_offset_is_caught(tmp_path):
@@ -436,6 +457,44 @@ def test_pair_drains_apart_are_caught(tmp_path):
     deck = drains_apart(PAIR_DECK.read_text())
     [value] = pair_run(tmp_path, 0.30e-3, deck)["offset_mv"]
     assert value != pytest.approx(0.30, abs=OFFSET_TOLERANCE)
+
+
+# Drain capacitance: each drain's own and the coupling between them
+@pytest.mark.parametrize("da, db", [(13.0, 12.6), (12.6, 13.0), (13.0, 11.7), (11.7, 13.0)],
+                         ids=["a_high", "b_high", "a_ten_pct", "b_ten_pct"])
+def test_pair_drain_capacitances_match_hand(da, db, tmp_path):
+    values = drains_run(tmp_path, da, db)
+    assert values["drain_da_ff"] == pytest.approx(da + 2.0, abs=DRAIN_TOLERANCE)
+    assert values["drain_db_ff"] == pytest.approx(db + 2.0, abs=DRAIN_TOLERANCE)
+    assert values["drain_balance_ff"] == pytest.approx(abs(da - db), abs=DRAIN_TOLERANCE)
+
+
+@pytest.mark.parametrize("db, past", [(13.51, True), (13.49, False), (12.49, True), (12.51, False)],
+                         ids=["over_high", "under_high", "over_low", "under_low"])
+def test_pair_drain_limit_is_judged_on_the_right_side(db, past, tmp_path):
+    limit = spec_limit("pair_drain_balance")
+    values = drains_run(tmp_path, 13.0, db)
+    assert (values["drain_balance_ff"] > limit) is past
+
+
+def test_pair_drain_sign_dropped_prints_nothing(tmp_path):
+    deck = drain_sign_dropped(PAIR_DECK.read_text())
+    with pytest.raises(BenchError, match="printed no drain_da_ff"):
+        drains_run(tmp_path, 13.0, 12.6, deck=deck)
+
+
+def test_pair_drain_without_capacitance_reads_nil(tmp_path):
+    values = drains_run(tmp_path, 0.0, 12.6, cross_ff=0.0)
+    assert values["drain_da_ff"] == pytest.approx(0, abs=DRAIN_TOLERANCE)
+    assert values["drain_balance_ff"] == pytest.approx(12.6, abs=DRAIN_TOLERANCE)
+
+
+def test_pair_first_drain_left_driven_is_caught(tmp_path):
+    values = drains_run(tmp_path, 13.0, 12.6, deck=first_drain_left_driven(PAIR_DECK.read_text()))
+
+    # Both drains swing together in the second run, so the coupling drops out of db
+    assert values["drain_db_ff"] == pytest.approx(12.6, abs=DRAIN_TOLERANCE)
+    assert values["drain_balance_ff"] != pytest.approx(0.4, abs=0.1)
 
 
 def test_pair_sweep_cut_short_prints_nothing(tmp_path):
@@ -555,6 +614,7 @@ ARRAY_DECK    = BENCHES / "array.sp"
 ARRAY_STANDIN = CASES / "array_standin.sp"
 ARRAY_FIGURES = ("error_pct", "cs1_ff", "cs2_ff", "ci_ff")
 LIMITS        = ROOT / "signoff" / "primitives.limits.toml"
+CONFIG        = ROOT / "signoff" / "primitives.toml"
 
 ARRAY_TOLERANCE = 1e-4
 
@@ -571,7 +631,7 @@ ARRAY_CASES = {
 
 
 def spec_limit(name):
-    specs = tomllib.loads(LIMITS.read_text())["spec"]
+    specs = [spec for path in (LIMITS, CONFIG) for spec in tomllib.loads(path.read_text())["spec"]]
     [spec] = [spec for spec in specs if spec["name"] == name]
     return spec["max"]
 
@@ -721,7 +781,7 @@ def ns_hand(deck, parameters, sign=1):
     unit = mim_ff(deck_unit_side(deck))
     charge = standin_charge_fc(deck, parameters, sign)
     ideal = ideal_charge_fc(deck, unit)
-    return charge, unit, 100 * abs(charge - ideal) / ideal
+    return charge, unit, 100 * abs(charge - ideal) / abs(ideal)
 
 
 # The vin and vdac switches of both capacitors swapped
@@ -730,6 +790,11 @@ def inputs_swapped(text):
                      ("S3 vdac y1", "S3 vin  y1"), ("S4 vdac y2", "S4 vin  y2")):
         text = substituted(text, old, new)
     return text
+
+
+# Vin and Vdac levels swapped, so vin lies under vdac
+def step_reversed(deck):
+    return substituted(deck, "Vin   vin  0 1.9\nVdac  vdac 0 1.4", "Vin   vin  0 1.4\nVdac  vdac 0 1.9")
 
 
 # Faults
@@ -743,6 +808,10 @@ def sign_dropped(deck):
 
 def sample_past_the_run(deck):
     return substituted(deck, "find across at=570.625n", "find across at=800n")
+
+
+def ideal_signed(deck):
+    return substituted(deck, "/ abs(ideal)", "/ ideal")
 
 
 def test_ns_deck_unit_is_the_drawn_size():
@@ -780,6 +849,28 @@ def test_ns_wrong_sign_reads_two_hundred_percent(tmp_path):
     assert error == pytest.approx(200, abs=ERROR_TOLERANCE)
 
 
+@pytest.mark.parametrize("case", ["matched", "unequal"])
+def test_ns_negative_step_reads_positive_error(case, tmp_path):
+    deck = step_reversed(NS_DECK.read_text())
+    values, parameters = ns_run(tmp_path, NS_CASES[case], deck=deck)
+    charge, unit, error = ns_hand(deck, parameters)
+    assert ideal_charge_fc(deck, unit) < 0
+    assert values["q_fc"] == pytest.approx(charge, rel=CHARGE_TOLERANCE)
+    assert values["q_fc"] < 0
+    assert values["error_pct"] > 0
+    assert values["error_pct"] == pytest.approx(error, abs=ERROR_TOLERANCE)
+
+
+def test_ns_negative_step_wrong_sign_reads_two_hundred_percent(tmp_path):
+    deck = step_reversed(NS_DECK.read_text())
+    values, parameters = ns_run(tmp_path, NS_CASES["matched"], deck=deck, text=inputs_swapped)
+    charge, _, error = ns_hand(deck, parameters, sign=-1)
+    assert values["q_fc"] == pytest.approx(charge, rel=CHARGE_TOLERANCE)
+    assert values["q_fc"] > 0
+    assert values["error_pct"] == pytest.approx(error, abs=ERROR_TOLERANCE)
+    assert error == pytest.approx(200, abs=ERROR_TOLERANCE)
+
+
 @pytest.mark.parametrize("case, past", [("just_past", True), ("just_under", False)])
 def test_ns_limit_is_judged_on_the_right_side(case, past, tmp_path):
     limit = spec_limit("ns_transfer_error")
@@ -796,6 +887,16 @@ def test_ns_limit_is_judged_on_the_right_side(case, past, tmp_path):
 def test_ns_fault_is_caught(fault, expected, tmp_path):
     values, _ = ns_run(tmp_path, NS_CASES["matched"], deck=fault(NS_DECK.read_text()))
     assert values["error_pct"] == pytest.approx(expected, abs=ERROR_TOLERANCE)
+
+
+# The old division by the signed ideal charge reads a negative error for
+# a negative step, and a positive step does not show it.
+def test_ns_signed_division_is_caught(tmp_path):
+    deck = ideal_signed(step_reversed(NS_DECK.read_text()))
+    values, parameters = ns_run(tmp_path, NS_CASES["unequal"], deck=deck)
+    _, _, error = ns_hand(deck, parameters)
+    assert error > 10 * ERROR_TOLERANCE
+    assert values["error_pct"] == pytest.approx(-error, abs=ERROR_TOLERANCE)
 
 
 def test_ns_failed_measure_prints_no_figure(tmp_path):

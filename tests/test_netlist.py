@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 import re
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -11,6 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from faults import planted_copy  # noqa: E402
 from frontend import netlist, sizing  # noqa: E402
 
 
@@ -273,6 +275,36 @@ def test_cap_array_ports_counts_and_sizes():
 def test_cap_array_schematic_is_generated_from_sizes():
     committed = (ROOT / "xschem" / "cap_array.sch").read_text()
     assert committed == array_schematic.schematic(), "run python3 -m frontend.array_schematic"
+
+
+def run_array_schematic(root, output):
+    """Run the array schematic generator of the project at ROOT as a program."""
+    return subprocess.run([sys.executable, "-m", "frontend.array_schematic", str(output)], cwd=root,
+                          capture_output=True, text=True, timeout=120)
+
+
+def test_cap_array_schematic_program_writes_the_committed_file(tmp_path, capsys):
+    output = tmp_path / "cap_array.sch"
+    assert array_schematic.main([str(output)]) == 0
+    assert capsys.readouterr().out.strip() == str(output)
+    assert output.read_text() == (ROOT / "xschem" / "cap_array.sch").read_text()
+
+    result = run_array_schematic(ROOT, tmp_path / "program.sch")
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "program.sch").read_text() == output.read_text()
+
+
+def test_cap_array_schematic_program_without_folder_fails(tmp_path):
+    result = run_array_schematic(ROOT, tmp_path / "missing" / "cap_array.sch")
+    assert result.returncode != 0
+    assert "No such file or directory" in result.stderr
+
+
+def test_crashing_array_schematic_program_is_caught(tmp_path):
+    copy = planted_copy("array_schematic_raw_sizes", tmp_path)
+    result = run_array_schematic(copy, tmp_path / "cap_array.sch")
+    assert result.returncode != 0
+    assert "KeyError: 'cap_dummy_units'" in result.stderr
 
 
 # A schematic drawn for other counts must show up as a mismatch

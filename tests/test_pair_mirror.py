@@ -16,16 +16,29 @@ def _centroid(order, side):
 
 
 # Pair patterns
-def test_centroid_needs_four_fingers():
-    with pytest.raises(PatternError, match="multiple of 4"):
-        pair.pattern("centroid", 2)
-    assert pair.pattern("centroid", 4) == ["a", "b", "b", "a"]
+def _moments(order, side):
+    """Sum of positions and of squared positions of SIDE's units."""
+    places = [index for index, unit in enumerate(order) if unit == side]
+    return sum(places), sum(place ** 2 for place in places)
 
 
-def test_centroid_refuses_an_odd_unit_count():
-    with pytest.raises(PatternError, match="multiple of 4"):
-        pair.pattern("centroid", 6)
-    order = pair.pattern("centroid", 8)
+@pytest.mark.parametrize("fingers", [2, 4, 6, 10])
+def test_centroid_refuses_what_cannot_balance(fingers):
+    with pytest.raises(PatternError, match=f"at least 8, got fingers = {fingers}"):
+        pair.pattern("centroid", fingers)
+
+
+def test_centroid_of_four_units_is_abbabaab():
+    assert "".join(pair.pattern("centroid", 8)) == "abbabaab"
+    assert "".join(pair.pattern("centroid", 12)) == "ababbbaaabab"
+
+
+@pytest.mark.parametrize("fingers", [8, 12, 16, 20, 24, 48])
+def test_centroid_balances_moments_and_ends(fingers):
+    order = pair.pattern("centroid", fingers)
+    assert order.count("a") == order.count("b") == fingers // 2
+    assert _moments(order, "a") == _moments(order, "b")
+    assert sorted([order[0], order[-1]]) == ["a", "b"]
     assert _centroid(order, "a") == _centroid(order, "b")
 
 
@@ -61,13 +74,13 @@ def test_wrong_guard_ring_is_refused():
 
 def test_pair_refuses_what_the_core_refuses():
     with pytest.raises(DeviceError, match="channel length 0.44 um is under"):
-        pair.pair("sg13_hv_nmos", 8.0, 0.44, 4)
+        pair.pair("sg13_hv_nmos", 8.0, 0.44, 8)
     with pytest.raises(DeviceError, match="finger width 0.29 um is under"):
-        pair.pair("sg13_hv_nmos", 1.16, 1.0, 4)
+        pair.pair("sg13_hv_nmos", 2.32, 1.0, 8)
     with pytest.raises(DeviceError, match="finger count 102 is over"):
         pair.pair("sg13_hv_nmos", 50.0, 1.0, 50, "interdigitated")
     with pytest.raises(DeviceError, match="unknown device model"):
-        pair.pair("nokit_nmos", 8.0, 1.0, 4, guard="ptap")
+        pair.pair("nokit_nmos", 8.0, 1.0, 8, guard="ptap")
 
 
 # Mirror ratios
@@ -150,7 +163,7 @@ def test_pair_sides_are_drawn_alike(first, second, tmp_path):
 
 
 def test_pmos_pair_takes_an_nwell_ring(tmp_path):
-    cell = pair.pair("sg13_hv_pmos", 8.0, 1.0, 4, guard="nwell", name="ppair", root=str(tmp_path))
+    cell = pair.pair("sg13_hv_pmos", 8.0, 1.0, 8, guard="nwell", name="ppair", root=str(tmp_path))
     assert list(cell.ports) == ["ga", "gb", "da", "db", "s", "VDD"]
     assert any(name == "nwell" for name, _ in cell.shapes)
 

@@ -20,4 +20,12 @@
 Ba da s I = k * pow(max(v(ga, s) - offset - vt, 0), 2) * (1 + lambda * v(da, s))
 Bb db s I = k * pow(max(v(gb, s) - vt, 0), 2) * (1 + lambda * v(db, s))
 
+* Drain capacitances to ground and between the drains
+.param cap_da    = 13.0e-15
+.param cap_db    = 12.6e-15
+.param cap_cross = 2.0e-15
+Cda da 0  {cap_da}
+Cdb db 0  {cap_db}
+Cx  da db {cap_cross}
+
 .ends diffpair

@@ -27,6 +27,7 @@ set-up on a fresh machine and run the work.
 | `make study-switch` | Runs the switch's hand-estimate deck in plain ngspice (Layout primitives of sg13hv, section 2.2) |
 | `make study-dummies` | After `make signoff`, runs the switch bench with and without the dummies (Layout primitives of sg13hv, section 2.1) |
 | `make study-benches` | Runs the pair and mirror benches and the mirror's saturation window on the schematics at the three corners in plain ngspice (Layout primitives of sg13hv, sections 4.1 and 5.1) |
+| `make study-drains` | After `make signoff`, measures the pair's drain capacitance by the bench's AC runs and by a step charge, on the schematic and the extracted cell (Layout primitives of sg13hv, section 4.1) |
 | `make study-capacitors` | Runs the array and Ns cell benches on the schematics at the three corners in plain ngspice, and the Ns cell bench under other solver settings (Layout primitives of sg13hv, sections 6.1 and 7.1) |
 | `make study-devices` | Measures the hv MOS table (gm/ID, gate capacitance, flicker) at the three corners and writes studies/hv_devices.csv, which the sizing code reads |
 | `make study-ota` | Prints the sizing report, and runs the OTA's loop, step and noise benches on its schematic at the three corners and with a half-width input pair (Low-power integrator on the schematic, sections 2.3 to 2.5) |
@@ -101,7 +102,8 @@ Ns cell are extracted with wire resistance, the array with capacitance only.
 | switch.ron_ohm | 3045 | 4287 | 2017 | 5000 max |
 | switch.feedthrough_pct | 0.0525 | 0.0525 | 0.0525 | 0.1 max (own row) |
 | switch.injection_mv | 0.137 | 0.093 | 0.211 | 0.25 max (own row) |
-| pair.offset_mv | 0.00227 | 0.00230 | 0.00224 | 0.5 max |
+| pair.offset_mv | 0.00031 | 0.00031 | 0.00031 | 0.5 max |
+| pair.drain_balance_ff | 0.0139 | 0.0139 | 0.0139 | 0.5 max (own row) |
 | mirror.error_pct | 0.576 | 0.578 | 0.592 | 2 max |
 | array.error_pct | 0.115 | 0.105 | 0.128 | 1 max |
 | nscell.error_pct | 1.704 | 1.561 | 1.868 | 3 max |
@@ -235,7 +237,8 @@ print(tcl.build(ns3, "build"))
 
 Each dummy must have the model, finger width and length of its main
 device and half its fingers, or `switch` refuses it. `pair` takes each
-side's total width and finger count, and `cascoded_mirror` the reference
+side's total width and finger count (for the centroid pattern a multiple
+of 4 and at least 8), and `cascoded_mirror` the reference
 devices' widths and a whole-number ratio up to 8. `mim` takes the side of
 a square unit, `cap_array` a list of capacitors as names and unit counts
 (ports NAME_top and NAME_bot, the bottom plate on Metal5), and `ns_cell`
