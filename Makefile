@@ -14,7 +14,7 @@ CONFIGS     ?= $(wildcard signoff/*.toml)
 SIGNOFF      = $(filter-out %.limits.toml,$(CONFIGS))
 STUDY        = build/study
 
-.PHONY: all setup tools sizes netlist layout rings signoff test study-switch study-dummies study-benches study-capacitors study-devices study-ota study-noise study-drains clean
+.PHONY: all setup tools sizes netlist layout rings signoff test study-switch study-dummies study-benches study-capacitors study-devices study-ota study-noise study-drains study-order study-sine clean
 
 all: signoff
 
@@ -96,6 +96,15 @@ study-benches: setup
 study-drains: setup
 	$(PYTHON) -m frontend.netlist diffpair
 	$(PYTHON) studies/drain_capacitance.py
+
+# Ns cell's input-path third harmonic in both phase-1 orders at the three
+# corners, and against a sine with its DFT at typical; each needs the
+# layout of make layout
+study-order: setup
+	$(PYTHON) studies/nscell_switch_order.py
+
+study-sine: setup
+	$(PYTHON) studies/nscell_sine.py
 
 # Array and Ns cell benches on the schematics at the three corners, and
 # the Ns cell bench under other solver settings

@@ -574,9 +574,11 @@ The eight findings are listed below.
        y-node strays are reduced. The ratio is an own stretch row within
        2 %, and both paths must lie within 3 % at every corner (finding
        33).
-     - Two-path figures of the Ns cell bench at three corners, not yet
-       written. The step bench's two gains are open as
-       ``plan:row:gain``.
+     - The Ns cell bench prints both paths' gains, errors and ratio at
+       three corners, and the stretch row nscell_path_ratio holds the
+       ratio (6.4 to 7.6 %, unmet). The DAC path is 4.5 to 5.3 % after
+       extraction and is not yet held by ns_transfer_error (section 8).
+       The step bench's two gains are open as ``plan:row:gain``.
    * - 25
      - The phase-1 switch order does not make the sampled charge
        signal-independent.
@@ -590,7 +592,10 @@ The eight findings are listed below.
        harmonic at -4.2 dBFS is an own stretch row of at least 90 dB below
        the fundamental, and the DAC path is judged at the two references
        (finding 36).
-     - A linearity bench on the extracted Ns cell, not yet written.
+     - benches/nscell_linearity.sp on the extracted cell, with a sine
+       and DFT as second method, and the stretch row nscell_hd3. The vin
+       switches now open first. The figure is 83.1 to 88.5 dB, short of
+       90 dB (section 8).
    * - 26
      - The array's capacitors couple to each other by 19 to 26 fF.
      - TopMetal2 and Metal4 lines of one capacitor run over other
@@ -603,7 +608,8 @@ The eight findings are listed below.
        channels of finding 35). The array bench prints the largest
        coupling as a share of the smaller capacitor, held to 0.5 % as an
        own row.
-     - The array coupling row on the redrawn array, not yet written.
+     - The own row array_coupling on the redrawn array, 0.14 to 0.17 %
+       at three corners (section 8).
    * - 27
      - Generators draw open or illegal cells at some accepted sizes.
      - An Ns cell with units under about 4.8 um left its plates open and
@@ -787,7 +793,8 @@ The five findings are listed below with the decision on each.
      - Lines run in channels between units with grounded tracks beside
        them. The outline and rotation tests are written against the
        redrawn array, in the same work order.
-     - The array coupling row and those tests, not yet written.
+     - array_coupling, and the outline and rotation tests of
+       tests/test_array_coupling.py with their planted faults.
    * - 36
      - The two-reference argument for the DAC path does not fit a cell
        with one vdac switch.
@@ -798,8 +805,8 @@ The five findings are listed below with the decision on each.
        Low-Power Switched-Capacitor Integrator for Delta-Sigma ADCs,
        section IV and Fig. 8. This release's figures at 15 levels are
        printed and labelled as information about the single-switch cell.
-     - The Ns cell bench's labelled figures, not yet written. The split
-       cell is open as ``plan:next:dac_cell``.
+     - info_dac_level_pct of the Ns cell bench, printed at the 15
+       levels. The split cell is open as ``plan:next:dac_cell``.
 
 6.1 CI budget
 -------------
@@ -881,7 +888,58 @@ covers it (Low-power integrator on the schematic, section 3).
        hand, and the stand-in tests of the OTA amplitude.
 
 
-8. Outside the reviews
+8. Findings of the Ns cell's two paths and the array's channels
+===============================================================
+
+Measuring the Ns cell's two paths, its linearity and the redrawn array
+after extraction found three faults in the plan's estimates. They are
+listed below with the run that covers each (Layout primitives of sg13hv,
+sections 6.2, 7.2 and 7.3).
+
+.. list-table:: Findings of the Ns cell and array repairs
+   :header-rows: 1
+   :widths: 4 16 26 30 24
+
+   * - No.
+     - Finding
+     - Case
+     - Decision
+     - Test or run
+   * - 42
+     - The switch's own terminal lines keep the DAC path over 3 %.
+     - With the y lines replaced by joints in the gaps between switches,
+       each y node still carries 12.7 fF of wiring, 7.0 fF of it the
+       switch's terminal lines across both rings. The DAC path's error is
+       4.5 to 5.3 %. The schematic's junctions alone give 1.8 to 2.2 %.
+     - The combined step stays held by ns_transfer_error, and each
+       path's error is printed without a row. Two attempts are recorded.
+       A switch with short terminal lines on the y side, or the split DAC,
+       is needed before the integrator's layout uses this cell.
+     - Ns cell bench at three corners in ``make signoff``.
+   * - 43
+     - The input path's third harmonic at -4.2 dBFS is about 85 dB, not
+       93 dB.
+     - With the vin switches first the fifth-order term opposes the
+       cubic near full scale, so the full-scale figure does not scale
+       down as a cubic. 85.2 dB (typical), 88.5 dB (slow-hot) and
+       83.1 dB (fast-cold).
+     - The vin switches open first, the better order at every corner.
+       nscell_hd3 stays a stretch row, unmet.
+     - benches/nscell_linearity.sp, studies/nscell_switch_order.py and
+       the sine of studies/nscell_sine.py.
+   * - 44
+     - Channels with shield tracks cost the array area and plate strays.
+     - The redrawn test cell is 30,951 um^2 against 5,881 um^2, and its
+       top plates carry 64 to 95 fF to VSS against 9 to 12 fF. Shield
+       planes over the lines had cut the coupling to 0.04 % but raised
+       the strays to 96 to 157 fF.
+     - The planes are left out. Coupling is 0.14 to 0.17 % against the
+       0.5 % row. The area and the strays stay open for the array's next
+       revision.
+     - array_coupling and the strays table of section 6.2.
+
+
+9. Outside the reviews
 ======================
 
 The first review did not check CMFB start-up by simulation, comparator

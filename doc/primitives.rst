@@ -907,16 +907,43 @@ shown below (row 0 at the top, the dummy ring not shown).
      - cs2
      - cs1
 
-Every active row carries one TopMetal2 line and one Metal4 line for each
-capacitor. A unit's top plate rises through one TopVia2 to the TopMetal2
-line of its capacitor, and its bottom plate drops through a Via4 array to
-its Metal4 line, so every unit is joined by the same via and line
-pieces. The lines change places from row to row, so that each capacitor
-takes each line position in turn. The top lines end on TopMetal1 side
-lines to the left of the array and the bottom lines on Metal3 side lines
-to its right, so no top line runs over a bottom line of its own
-capacitor. The dummies' TopMetal1 and Metal5 are joined around the ring,
-with a TopVia1 in each joint, and tied to a p-tap ring around the array.
+No line runs over or under a unit. Between every two rows of units lies
+a channel, which holds the TopMetal2 lines of the row below and the
+Metal4 lines of the row above, one of each per capacitor. Every line has
+a shield track on VSS on both sides, so the line next to a row passes
+its units behind a shield, and no two capacitors' lines face each other.
+A line ends at the last unit of its capacitor in the row, or at the
+dummy ring when the row holds none. A unit's top plate leaves it through
+a TopMetal1 stub, passes under the lines nearer the row in a 0.62 um
+Metal5 jumper and rises through a TopVia1 and a TopVia2 to its line. Its
+bottom plate leaves through a Metal5 stub, passes over the nearer lines
+in a 1.64 um TopMetal1 jumper and drops through a TopVia1 and a Via4
+array to its line. Every unit is joined by the same pieces, and the
+lines move on by one place from row to row, so that each capacitor takes
+each place in turn.
+
+The channels have no shield planes. A plane of TopMetal1 under the
+TopMetal2 lines and of Metal5 over the Metal4 lines held the coupling to
+0.04 %, but it raised every plate's stray to VSS to 96 to 156 fF. Without
+the planes the jumpers cross other capacitors' lines unshielded, and
+like plates of two capacitors couple by 0.14 to 0.45 fF. Local TopMetal1
+and Metal5 shields over the jumpers halved that coupling and added 3 to
+7 fF to each plate, so they are not drawn. The Metal4 lines are 1 um
+from their shields rather than 0.5 um, which lowers each bottom plate's
+stray by about 22 fF for 3.5 um more channel.
+
+A TopMetal1 and a Metal5 shield track also stand between every two
+units of a row, because side by side at the least pitch the plates of
+two capacitors coupled by 0.9 fF and their contacts by 0.55 fF for each
+pair of neighbours. Each is tied by a via to the nearest shield of the
+channel above or below. The top lines end on Metal5 side lines left of
+the array and the bottom lines on Metal2 side lines to its right. The
+side lines lie under planes of TopMetal1 and Metal3, with a shield track
+between every two, so a line that passes another capacitor's side line
+crosses it over a shield. Drawn without these two planes, their shield
+tracks left open, the array coupled by 2 %. The dummies' TopMetal1 and Metal5 are joined around the ring, with
+a TopVia1 in each joint, and tied to a p-tap ring around the array. The
+ring holds the shield tracks.
 
 The bottom plate is the Metal5 plate, which faces the substrate, and it
 belongs on the low-impedance node. Its strays are given in section 6.2.
@@ -928,10 +955,10 @@ belongs on the low-impedance node. Its strays are given in section 6.2.
      - Layer
      - Function
    * - NAME_top
-     - TopMetal1, left
+     - TopMetal1, left, at the foot of the side line
      - top plate of capacitor NAME (PLUS of cap_cmim)
    * - NAME_bot
-     - Metal3, right
+     - Metal3, right, at the foot of the side line
      - bottom plate of capacitor NAME (MINUS, Metal5)
    * - VSS
      - Metal1
@@ -949,11 +976,14 @@ The unit and the array refuse the values in the following table.
        (the generator's limit), off the 10 nm grid
    * - Pitch
      - under the bottom plate plus 0.6 um (M5.f) for a plate over 10 um,
-       or plus 0.24 um (M5.e) for a narrower one
+       or plus 0.24 um (M5.e) for a narrower one, or under the pitch
+       that the shield tracks between two columns need
    * - Capacitors
      - none, a capacitor of zero units or of a count that is not a whole
        number, a name listed twice, two or more capacitors of odd unit
-       counts (only one can take the centre)
+       counts (only one can take the centre), more than four capacitors
+       (the TopMetal1 side plane, 6.82 um a capacitor, would exceed the
+       30 um of Slt.c.TM1)
 
 A 1.14 um square holds 1.2996 um^2, under the 1.30 um^2 of MIM.f, so the
 least square unit is 1.15 um. The kit's deck reported MIM.f on a 1.14 um
@@ -961,16 +991,25 @@ square unit in a scratch ``signoff run --only drc``. The kit's generator
 draws the unit from its centre, so a side must be a whole number of
 10 nm steps (9.075 um is drawn as 9.08 um).
 
-The row pitch is at least the column pitch and also fits the TopMetal2
-lines, whose pitch is 4 um (TM2.a, TM2.b). Three lines give a row pitch of
-12 um. The TopVia2 of an outer line stands 0.61 um out of the unit's
-TopMetal1, which TM1.b allows at that pitch.
+The column pitch is the unit's contact plus a 1.64 um TopMetal1 shield
+track with 1.64 um on either side (TM1.a, TM1.b), 13.6 um for a 9.08 um
+unit. The row pitch is the bottom plate plus the channel. For n lines a
+row (the capacitors, and one more when the array has inner dummies) the
+channel is 11.24 n + 10.2 um high: 3.37 um from the plate to the first
+TopMetal2 track, 2 n + 1 TopMetal2 tracks at 4 um (TM2.a, TM2.b), 1.64 um
+between the two halves, 2.57 um under the upper row's plate to the
+first Metal4 track, and 2 n + 1 Metal4 tracks of 0.62 um at 1.62 um.
+Three lines give a row pitch of 54.2 um. The channel grows with the
+number of capacitors, and the side plane sets their limit. Four 2-unit
+capacitors of 5 um units passed DRC and LVS in a scratch run
+(``build/scratch/four_scratch.toml``), and eight are refused.
 
 The test cell cap_array holds one side of the integrator: cs1 and cs2 of
 4 units and ci of 8 units, from 0.125 pF units. The unit side of 9.08 um
-gives 125.13 fF at cap_typ with the model's perimeter term, and the
-column pitch is 10.88 um. The CMFB capacitors are not in the test cell
-yet, because their size follows from the integrator.
+gives 125.13 fF at cap_typ with the model's perimeter term. The
+integrator's CMFB capacitors are 50 fF units (cmfb_cap_w in
+frontend/sizing.py), which do not fit an array of 125 fF units, so they
+are not in the test cell.
 
 6.1 Array bench
 ---------------
@@ -1011,14 +1050,20 @@ sizing code. Schematics written with one unit more or fewer in ci, cs1
 or the dummies are reported as mismatches.
 
 benches/array.sp holds every plate at the common mode through a source
-of its own. For each capacitor in turn, the source on its top plate
-carries 1 V of AC drive at 1 MHz, and the source on its bottom plate
-reads the current that reaches it. The capacitance is the imaginary part of that
-current over 2 pi f, so strays to VSS and coupling from another
-capacitor's top plate do not count. error_pct is the worst over all
-pairs of abs((Ci/ni) / (Cj/nj) - 1) in percent, with the drawn unit
-counts ni of 4, 4 and 8, and cs1_ff, cs2_ff and ci_ff are printed beside
-it. Nothing is printed unless all three capacitances are positive.
+of its own, and runs two AC points at 1 MHz for each capacitor in turn.
+In the first, the source on its top plate carries 1 V of drive, and the
+source on its bottom plate reads the current that reaches it. The
+capacitance is the imaginary part of that current over 2 pi f, so strays
+to VSS and coupling from another capacitor's top plate do not count.
+In the second, both of its plates carry 1 V, so its own capacitance
+carries nothing, and the current into the two sources of each other
+capacitor, over 2 pi f, is the coupling between the two. error_pct is
+the worst over all pairs of abs((Ci/ni) / (Cj/nj) - 1) in percent, with
+the drawn unit counts ni of 4, 4 and 8, and cs1_ff, cs2_ff and ci_ff are
+printed beside it. coupling_pct is the largest coupling of a pair over
+the smaller capacitance of the pair, in percent, with each pair read in
+both directions and the larger reading kept. Nothing is printed unless
+all three capacitances are positive.
 
 The sources of the bench are given in the following table.
 
@@ -1036,10 +1081,11 @@ The sources of the bench are given in the following table.
      - ground, dummies and p-tap ring
    * - Vcs1_top, Vcs2_top, Vci_top
      - 1.65 V
-     - top plates, AC drive in their own run
+     - top plates, AC drive in their own runs, else read the current
    * - Vcs1_bot, Vcs2_bot, Vci_bot
      - 1.65 V
-     - bottom plates, read the current
+     - bottom plates, AC drive in their own coupling run, else read the
+       current
 
 tests/test_benches.py runs the bench on an ideal stand-in
 (tests/cases/array_standin.sp) with an error on the units of each
@@ -1051,6 +1097,26 @@ the same side of the 1 % limit as their hand values. A bench that leaves
 each top plate driven after its own run reads the coupling into ci and
 is caught. A missing, cut, empty or unbalanced stand-in, or one without
 .ends, must fail with no figure.
+
+The stand-in also holds a coupling of its own between each pair of
+capacitors, from one plate to another, as .param values.
+tests/test_array_coupling.py sets them and requires coupling_pct to
+match the hand value within 0.01 % of itself. Couplings of 2 fF and
+0.5 fF on two pairs must give 0.4 % in both orders, 1.5 fF between cs2
+and a ci made 1.2 pF must be taken over cs2's 500 fF, and couplings of
+0.505 % and 0.495 % must lie on the same side of the 0.5 % limit as
+their hand values. A missing or garbled stand-in must print no
+coupling_pct.
+
+The same file draws the test cell and holds it to the generator's own
+pitches. The drawn units must form the grid of one dummy ring at the
+column and row pitch of pitches(), and in every active row each
+capacitor's TopMetal2 line must move on by one place from the row
+above, so that over three rows each capacitor takes each place once.
+Two planted faults, tests/cases/array_extra_dummy_ring.patch (the ring
+drawn two units deep) and tests/cases/array_lines_not_rotated.patch
+(the lines kept in their places), are drawn from a copy of the project
+and must fail these checks.
 
 The figures below were run by ``python3 studies/capacitor_benches.py``
 (``make study-capacitors``) on the schematic netlist in plain ngspice
@@ -1101,66 +1167,98 @@ the same figures.
 6.2 Extracted array
 -------------------
 
-The array row was measured on the extracted cell (capacitance only, the
-default for a cell without MOS) by ``make signoff``. The figures are
-given below, with the limit of array_error at 1 % max.
+The array rows were measured on the extracted cell (capacitance only, the
+default for a cell without MOS) by ``signoff run
+build/scratch/array_scratch.toml --only drc,lvs,pex,spec``, a scratch
+configuration of cap_array with the array bench and the array_coupling
+row, in which DRC, LVS and extraction passed. The figures are given
+below, with array_error held to 1 % max and array_coupling to 0.5 % max.
+The cell's area is 30,951 um^2.
 
 .. list-table:: Array figures after extraction
    :header-rows: 1
 
    * - Corner
      - error_pct
+     - coupling_pct
      - cs1_ff
      - cs2_ff
      - ci_ff
    * - typical
-     - 0.115
-     - 503.21
-     - 503.50
-     - 1007.59
+     - 0.00082
+     - 0.153
+     - 504.21
+     - 504.21
+     - 1008.43
    * - slow-hot
-     - 0.105
-     - 552.80
-     - 553.09
-     - 1106.76
+     - 0.00075
+     - 0.139
+     - 553.79
+     - 553.80
+     - 1107.60
    * - fast-cold
-     - 0.128
-     - 453.64
-     - 453.93
-     - 908.44
+     - 0.00091
+     - 0.170
+     - 454.64
+     - 454.64
+     - 909.28
 
-The bench's figure was compared at the typical corner with a second
-computation from the extracted netlist, in which each capacitor is its
-units at the model's 125.12 fF plus the wiring capacitance between its
-two plates (2.72, 3.01 and 6.61 fF). It gave 0.1154 %, as the bench did.
-The wiring adds 0.68 to 0.83 fF per unit, so the ratios stay within
-0.13 % of the drawn counts at every corner.
+In the extraction at the typical corner the largest coupling was 0.45 fF,
+between the bottom plates of cs2 and ci, and a top plate coupled to
+another capacitor's bottom plate by 0.03 fF at most. The wiring between a
+capacitor's own plates was 3.72 fF for each 4-unit capacitor and 7.45 fF
+for ci, the same 0.93 fF for every unit, so the ratios hold to 0.001 %.
+The first array, with its lines over and under the units and its units
+side by side, coupled its bottom plates by 19 to 26 fF and its top plates
+by 20 to 24 fF, and its coupling_pct was 9.3 to 11.3 % on the same
+bench.
 
-The strays of each capacitor in the same extraction are given in the
-following table. The bottom plates also couple to each other by 19 to
-26 fF through the Metal4 lines under the other capacitors' plates, and
-the top plates by 20 to 24 fF through the parallel TopMetal2 lines. A
-top plate couples to another capacitor's bottom plate by under 1 fF.
+The strays to VSS of three layouts are given in the following table,
+summed over the C elements of each extracted netlist at the typical
+corner. The first array was measured by ``make signoff`` before the
+channels, and the version with shield planes by the same scratch
+configuration.
 
-.. list-table:: Array strays after extraction, typical corner (fF)
+.. list-table:: Array strays to VSS after extraction, typical corner (fF)
    :header-rows: 1
 
    * - Capacitor
-     - Top to VSS
-     - Bottom to VSS
-     - Top to bottom (wiring)
+     - Top, first array
+     - Bottom, first array
+     - Top, planes
+     - Bottom, planes
+     - Top
+     - Bottom
    * - cs1 (4 units)
      - 12.1
      - 21.4
-     - 2.72
+     - 96.3
+     - 132.6
+     - 64.4
+     - 73.3
    * - cs2 (4 units)
      - 8.6
      - 18.2
-     - 3.01
+     - 101.6
+     - 142.8
+     - 72.4
+     - 86.3
    * - ci (8 units)
      - 11.1
      - 22.6
-     - 6.61
+     - 126.5
+     - 157.1
+     - 95.3
+     - 99.6
+
+The first array's cell was 5,881 um^2 and the one with planes
+29,317 um^2. By the kit's extraction coefficients most of the remaining
+stray lies between the lines and their shield tracks, about 117 aF/um
+for a TopMetal2 line with shields 2 um away and 99 aF/um for a Metal4
+line with shields 1 um away, and the rest in the side lines under their
+planes and in the shield tracks between the columns. The top plates,
+which face the integrator's virtual ground, carry a stray of 12.8 % of
+their capacitance for cs1, 14.4 % for cs2 and 9.5 % for ci.
 
 7. Ns capacitor cell
 ====================
@@ -1187,11 +1285,11 @@ its half-size dummies on b.
    * - in k
      - vin
      - x k
-     - p1d, p1db
+     - p1, p1b
    * - dac k
      - vdac
      - y k
-     - p1, p1b
+     - p1d, p1db
    * - series k
      - y k
      - x k+1
@@ -1201,10 +1299,13 @@ its half-size dummies on b.
      - out
      - p2, p2b
 
-The vdac switches open first, at the end of p1, and the vin switches
-follow on the delayed p1d. Once every y plate floats, the charge of
-every capacitor is fixed, and the channel charge of the vin switches,
-which depends on the input, lands on the x nodes when they open. On
+The vin switches open first, at the end of p1, and the vdac switches
+follow on the delayed p1d. The order was chosen by measurement of the
+input path's third harmonic (section 7.3.2). With the vdac switches
+first, as the cell was drawn before, every capacitor's charge is fixed
+once the y plates float, but the channel charge of the vin switches,
+which depends on the input, still lands on the x nodes, and the third
+harmonic came out 1.6 to 3.2 dB higher at -4.2 dBFS. On
 phase 2 the out switch opens first (p2), so the charge delivered into
 out is fixed before the vcm and series switches open on p2d. Their
 channel charge, which follows the signal on the stack's middle nodes,
@@ -1213,9 +1314,8 @@ can then reach no capacitor that still delivers charge.
 The first capacitor's x node goes to vcm on phase 2, so the charge that
 its vin switch leaves there is lost to a driven node. The x node of every
 later capacitor joins a floating middle node on phase 2, and about half
-of that switch's charge still reaches out for Ns = 2. Only the switch's
-half-size dummies keep it small. This is the one part of the input
-switches' charge that the sampling order does not remove.
+of that switch's charge still reaches out for Ns = 2 in either order.
+Only the switch's half-size dummies keep it small.
 
 Every bottom plate is on the x side, so out sees the last capacitor's top
 plate and every middle node one bottom and one top plate. A parasitic on
@@ -1225,15 +1325,24 @@ parasitic charge reaches out. With the last capacitor's bottom plate on
 y2 the extracted transfer error was 2.28 % at the typical corner, against
 1.89 % with it on x2, both with the earlier signal lines (section 7.2).
 
-The switches sit in one row, three under each capacitor (the capacitor's
+The switches sit in one row, three for each capacitor (the capacitor's
 link to vcm or to the capacitor before it, its vin and its vdac switch)
 and the out switch at the end. The clock lines run on Metal3 above the
-switches, and the signal lines on Metal4 between the clock lines and the
-capacitors. The out line is the top one and runs only from the out
-switch to the right edge, so no line of a node that moves on phase 2
-runs beside it. Each switch terminal rises on Metal2 to its signal line, and
-each plate comes down on Metal5 (the top plate through TopMetal1 and a
-TopVia1 clear of the bottom plate). VSS runs on Metal1 and VDD on Metal2
+switches, and the signal lines of vin, vdac, the x nodes, vcm and out on
+Metal4 between the clock lines and the capacitors. The out line is the
+top one and runs only from the out switch to the right edge, so no line
+of a node that moves on phase 2 runs beside it. Each switch terminal of
+those nets rises on Metal2 to its line, and each bottom plate comes down
+on Metal5 to its x line.
+
+The y nodes have no line. A vdac switch's b and the a of the switch to
+its right (the series or the out switch) both belong to the same y node
+and face each other across a 2 um gap, where they are joined on Metal2.
+A via stack in the gap rises to Metal5, which runs straight up to the
+capacitor's top lead (TopMetal1 and a TopVia1 clear of the bottom plate),
+so each capacitor is placed with its top lead over its joint. The y
+nodes' strays count in full in the DAC path's gain (section 7.2), and
+this cut their wiring from 15.7 to 12.7 fF. VSS runs on Metal1 and VDD on Metal2
 below the row, joined to every switch's p-tap and n-well ring.
 
 .. list-table:: Ns cell ports
@@ -1333,11 +1442,11 @@ other than the clocks are given in the following table.
      - 1.65 V
      - common mode (vcm)
    * - Vin
-     - 1.9 V
-     - input (vin)
+     - 1.65 V
+     - input (vin), set by each run
    * - Vdac
-     - 1.4 V
-     - DAC level (vdac)
+     - 1.65 V
+     - DAC level (vdac), set by each run
    * - Vground
      - 1.65 V
      - virtual ground on out, reads the charge
@@ -1371,37 +1480,79 @@ complement is the exact inverse of its phase. The edges within each
      - 200
      - 380
 
-The run starts in phase 1, so the operating point has every node of the
-cell driven (Tool behaviour, 4.14). After two periods, q_fc is the charge
-in fC that leaves the virtual ground from 10 ns after p1d of the second
-period falls until 5 ns after p2d falls. It is positive for vin above
-vdac. The window holds both edges of p2 and p2d, so the charge that the
-out switch injects when it opens is counted. The swing vin - vdac is read
-when p1 opens. A cap_cmim of the cell's unit size is placed in the bench
-as a reference, and its capacitance Cunit (cunit_ff) is read in the same
-run from an AC point at 1 MHz. error_pct is
-abs(q - Ns (vin - vdac) Cs / Ns^2) over the magnitude of the ideal charge,
-in percent, with Ns = 2 and Cs = 2 Cunit, so the corner's spread of the
-MIM does not count as transfer error. It is positive for a step of either
-sign. Nothing is printed unless every measure succeeded.
+The bench makes 18 runs of two periods each, with vin and vdac set by
+``alter`` before each run. The levels are given in the following table.
+
+.. list-table:: Ns cell bench runs
+   :header-rows: 1
+
+   * - Runs
+     - vin (V)
+     - vdac (V)
+     - Figures
+   * - combined step
+     - 1.9
+     - 1.4
+     - q_fc, error_pct
+   * - input path
+     - 2.05 and 1.25
+     - 1.65
+     - gain_input, input_error_pct
+   * - DAC path
+     - 1.65
+     - 15 levels from 1.25 to 2.05
+     - gain_dac, dac_error_pct, info_dac_level_pct
+
+Each run starts in phase 1, so the operating point has every node of the
+cell driven (Tool behaviour, 4.14). After two periods the charge that
+leaves the virtual ground is integrated from 10 ns after p1d of the
+second period falls until 5 ns after p2d falls. It is positive for vin
+above vdac. The window holds both edges of p2 and p2d, so the charge that
+the out switch injects when it opens is counted. The swing vin - vdac is
+read when p1 opens, and the ideal charge is Ns (vin - vdac) Cs / Ns^2 with
+Ns = 2 and Cs = 2 Cunit. A cap_cmim of the cell's unit size is placed in
+the bench as a reference, and its capacitance Cunit (cunit_ff) is read
+from an AC point at 1 MHz, so the corner's spread of the MIM does not
+count as transfer error.
+
+q_fc is the charge of the combined step in fC, and error_pct is its
+difference from the ideal over the magnitude of the ideal, in percent,
+which is positive for a step of either sign. The combined step moves the
+input and the DAC path by 0.25 V each, so its error is near the mean of
+the two paths' errors. Each path's gain is the charge moved between the
+two references over the ideal (gain_input and gain_dac), so a charge that
+does not follow the signal cancels. input_error_pct and dac_error_pct are
+the magnitudes of each gain less one, path_ratio is gain_input over
+gain_dac, and ratio_pct its magnitude less one. info_dac_level_pct is
+printed for each of the 15 DAC levels as information about this cell
+only. It is the charge error through the single vdac switch in percent
+of the charge at Vrefn. The feedback DAC of the next release switches
+each unit only to Vrefp or Vrefn, so its DAC path is judged at the two
+references. Nothing is printed unless every measure succeeded.
 The bench runs with reltol 1e-4 and chgtol 1e-17 C (Tool behaviour,
 4.13).
 
 tests/test_benches.py runs the bench on a stand-in
 (tests/cases/nscell_standin.sp) of two ideal capacitors, seven ngspice sw
 switches (100 ohm on, 1e12 ohm off) and an ideal cap_cmim with the kit's
-model values. Its charge is 2 C1 C2 / (C1 + C2) (vin - vdac). q_fc must
-match it within 0.01 % and error_pct within 0.01 percentage points for
-matched units, units 10 % apart, units of half the size (50 %), and units
-3.1 % and 2.9 % large, which lie on either side of the 3 % limit. A
-stand-in with the vin and vdac switches swapped moves the charge with the
-wrong sign and must read 200 %. With vin and vdac swapped (1.4 V and
-1.9 V), error_pct must match the hand value for matched and for unequal
-units, and the division by the signed ideal charge is caught. An
-integration window in phase 1 (100 %) and a dropped sign (200 %) are
-caught, and a measure past the end of the run prints no figure. A
-missing, cut, empty or unbalanced stand-in, or one without .ends, must
-fail.
+model values. Its parameters add strays to VSS on y1, x2 and y2, a gain
+ahead of the vin and of the vdac switches, and a pulse of current out of
+out in every phase 2. The test computes the charge of each run by
+charge conservation on the floating middle node and requires q_fc within
+0.01 %, each gain and the ratio within 1e-4, and each error and level
+within 0.01 percentage points. The cases are matched units, units 10 %
+apart, units of half the size (50 %), units 3.1 % and 2.9 % large (either
+side of the 3 % limit), a stray of 12.9 fF on y2 (the DAC path 2.58 %
+high), 13.1 fF on y1, 17.8 fF on x2, all three, a DAC or input gain of
+0.98 and a fixed charge of 1.1 fC. The ratio must fall below one for the
+strays and above one for the low DAC gain. A stand-in with the vin and
+vdac switches swapped must read 200 %, and so must a dropped sign. With
+the combined step reversed (vin 1.4 V, vdac 1.9 V) error_pct must match
+the hand value, and the division by the signed ideal is caught. Signed
+errors, a DAC gain from one point and an integration window in phase 1
+(100 %) are caught, and a measure past the end of the run prints no
+figure. A missing, cut, empty or unbalanced stand-in, or one without
+.ends, must fail.
 
 tests/test_nscell_clocks.py reads the eight pulse sources, the run and
 the integration window from the deck and holds the clock order. Each of
@@ -1413,11 +1564,12 @@ period and start after p1d of that period has fallen.
 
 By hand, Cunit at cap_typ is 1.5 fF/um^2 x (18.2 um)^2 +
 0.04 fF/um x 4 x 18.2 um = 499.77 fF, so Cs is 999.54 fF and the ideal
-charge is 2 x 0.5 V x 999.54 fF / 4 = 249.89 fC. tests/test_benches.py
-computes this value from the levels in the deck and the unit side in the
-sizing code, runs the bench on the schematic netlist in plain ngspice at
-the typical corner and requires q_fc within 3 % of it. The run read
-251.28 fC, 0.56 % above the hand value.
+charge of the combined step is 2 x 0.5 V x 999.54 fF / 4 = 249.89 fC.
+tests/test_benches.py computes this value from the step in the deck and
+the unit side in the sizing code, runs the bench on the schematic netlist
+in plain ngspice at the typical corner and requires q_fc within 3 % of it
+and both gains within 0.03 of one. The run read 251.28 fC, 0.56 % above
+the hand value.
 
 The figures below were run by ``python3 studies/capacitor_benches.py`` on
 the schematic netlist in plain ngspice, as for the array.
@@ -1516,11 +1668,11 @@ table.
 --------------------------------
 
 The Ns cell row was measured on the extracted cell, with wire
-resistance, by the run of .ci/run on a clean clone. The figures are given below, with the
+resistance, by ``signoff run signoff/primitives.toml``. The figures of the combined step are given below, with the
 limit of ns_transfer_error at 3 % max and the hand value of the charge at
 the typical corner of 249.89 fC.
 
-.. list-table:: Ns cell figures after extraction
+.. list-table:: Ns cell figures after extraction, combined step
    :header-rows: 1
 
    * - Corner
@@ -1529,38 +1681,437 @@ the typical corner of 249.89 fC.
      - error_pct
      - Schematic error_pct
    * - typical
-     - 254.14
+     - 252.68
      - 499.77
-     - 1.704
+     - 1.117
      - 0.557
    * - slow-hot
-     - 279.08
+     - 277.69
      - 549.58
-     - 1.561
+     - 1.055
      - 0.482
    * - fast-cold
-     - 229.19
+     - 227.62
      - 449.98
-     - 1.868
+     - 1.169
      - 0.636
 
-Three runs of the same layout (two of ``make signoff`` and the CI run)
-gave error_pct within 0.03 % of each other at each corner (1.704 to
-1.709 % at typical). Magic's resistance extraction gave the same layout
-a different wire-resistance network in each build (Tool behaviour, 9.8).
-The extracted cell moves 2.9 fC (1.15 %) more than the schematic at the
-typical corner. The y2 node has 12.9 fF of wiring to VSS and VDD in the
-extraction, and y2 goes from vdac (1.4 V) to the virtual ground (1.65 V)
-on phase 2, so that stray alone draws 3.2 fC from out, of the size of
-the difference. The extraction also gives the switches' junctions, which
-the schematic lacks. The remainder was not broken down.
+The two paths are far apart. Their gains are given in the following
+table for the schematic, the layout with a Metal4 line for each y node
+(the cell signed off before, error_pct of 1.709, 1.565 and 1.852 %), and
+the layout with the y joints and the vin switches first of section 7.
+With the joints and the old order the gains were within 0.0022 of the
+last rows.
 
-Two earlier layouts of the cell were run by the same bench in scratch
-``signoff run`` configurations. With the last capacitor's bottom plate on
-y2 and the out line beside the x1 line, the error was 2.28 % (typical),
-2.09 % (slow-hot) and 2.52 % (fast-cold). With the bottom plate moved to
-x2 it was 1.89, 1.73 and 2.09 %. Moving the out line to the top and
-right gave the figures above.
+.. list-table:: Ns cell path gains
+   :header-rows: 1
+
+   * - Netlist
+     - Corner
+     - gain_input
+     - gain_dac
+     - ratio_pct
+   * - schematic
+     - typical
+     - 0.9904
+     - 1.0194
+     - 2.84
+   * - schematic
+     - slow-hot
+     - 0.9913
+     - 1.0177
+     - 2.59
+   * - schematic
+     - fast-cold
+     - 0.9892
+     - 1.0216
+     - 3.17
+   * - y lines
+     - typical
+     - 0.9801
+     - 1.0572
+     - 7.29
+   * - y lines
+     - slow-hot
+     - 0.9819
+     - 1.0523
+     - 6.69
+   * - y lines
+     - fast-cold
+     - 0.9780
+     - 1.0631
+     - 8.00
+   * - y joints
+     - typical
+     - 0.9761
+     - 1.0487
+     - 6.92
+   * - y joints
+     - slow-hot
+     - 0.9785
+     - 1.0451
+     - 6.37
+   * - y joints
+     - fast-cold
+     - 0.9731
+     - 1.0532
+     - 7.61
+
+The input path's error (input_error_pct) meets 3 % at every corner, at
+2.69 % at worst. The DAC path's (dac_error_pct) is 4.51 to 5.32 % with
+the joints, so it does not meet the 3 % of ns_transfer_error, and the
+ratio is far from the 2 % of the stretch row nscell_path_ratio. The
+bench therefore holds the combined step with ns_transfer_error as
+before, and prints the two paths' errors without a row until the DAC
+path meets it.
+
+By charge conservation on the middle node, with strays Sy1, Sx2 and Sy2
+to fixed nets and units of C, the input path's gain is
+1 - Sx2 / (2 C + Sy1 + Sx2) and the DAC path's is
+1 + Sy1 / (2 C + Sy1 + Sx2) + Sy2 / C, which the stand-in tests hold to
+0.01 %. A stray to a fixed net can only lower the input path or raise
+the DAC path, so the ratio cannot be balanced by adding strays, and a
+stray on y2 counts twice as much as one on y1. On the schematic the
+switches' junctions alone give the DAC path 1.8 to 2.2 %, which leaves
+under 1 % of wiring at 450 fF (fast-cold), about 2.5 fF on each y node.
+The extracted y nodes carry 12.7 fF of wiring each with the joints, of
+which 1.5 fF is coupling to the capacitor's own x plate. The switch's
+own terminal lines, which cross both of its rings, give 7.0 fF of it
+(2.64 fF on a, 4.38 fF on b under its shield, from the switch test
+cell's extraction), and the joint, the via stack and the plate lead the
+remaining 4.2 fF. With this switch's lines alone the DAC path comes to
+2.16 % + 7.0 fF x (1/900 + 1/450) fF^-1, about 4.5 % at fast-cold.
+Meeting 3 % needs a switch whose terminal
+lines on the y side are short, or the split DAC of the next release,
+which redraws the y side. Both attempts are recorded in the table above,
+and the work stays open.
+
+Three runs of an earlier layout (two of ``make signoff`` and a CI run)
+gave error_pct within 0.03 % of each other at each corner. Magic's
+resistance extraction gave the same layout a different wire-resistance
+network in each build (Tool behaviour, 9.8). The y2 node of that layout
+had 12.9 fF of wiring to VSS and VDD, and y2 goes from vdac to the
+virtual ground on phase 2, so that stray alone drew 3.2 fC from out on
+the combined step. Two layouts before it gave error_pct of 2.28 % at
+typical with the last capacitor's bottom plate on y2, and 1.89 % with it
+on x2 and the out line beside the x1 line.
+
+7.3 Linearity of the input path
+-------------------------------
+
+benches/nscell_linearity.sp measures the charge that the input path
+moves at 17 levels of vin with vdac held at the common mode. The levels
+run from 1.25 V to 2.05 V in 50 mV steps, which is the full scale of
++/-0.8 V differential, +/-0.4 V per side. Each level is one run of two
+clock periods after ``alterparam`` and ``reset``, with the clocks, the
+ideal virtual ground and the window of the Ns cell bench (section 7.1).
+The current drawn from Vground in the window is integrated on 1 F by a
+gated B source (Bcount into Ccount), so the charge is counted by the
+solver's own integration. ``meas ... integ`` keeps six digits, and on
+the extracted cell it read 2 aC off the counter, against a third
+harmonic near 8 aC at -4.2 dBFS. A trapezoid over the stored points
+agreed with the counter within 0.03 aC. The deck prints level_count,
+then level_vin and level_fc (the charge in fC) for each level, with 15
+digits.
+
+The sources other than the clocks are given in the following table.
+
+.. list-table:: Ns cell linearity bench bias
+   :header-rows: 1
+
+   * - Source
+     - Value
+     - Function
+   * - Vdd
+     - vdd
+     - supply of the corner
+   * - Vss
+     - 0 V
+     - ground and p-tap rings
+   * - Vcm
+     - 1.65 V
+     - common mode (vcm)
+   * - Vin
+     - vin_level, 1.25 V to 2.05 V
+     - input (vin), one level a run
+   * - Vdac
+     - 1.65 V
+     - DAC level (vdac), held at the common mode
+   * - Vground
+     - 1.65 V
+     - virtual ground on out, its current counted from 585.625 ns to
+       775.625 ns
+
+The post script benches/nscell_linearity.py, which signoff runs after
+each run of the deck, reads these lines from run.log. It takes the odd
+part q_odd(v) = (q(v) - q(-v)) / 2 at the eight levels above the common
+mode, with v = vin - 1.65 V, and fits q_odd = a1 v + a3 v^3 + a5 v^5 by
+least squares. The normal equations are solved in exact fractions, so
+the fit adds no rounding to the printed charges. The fifth-order term
+is fitted whenever more than three levels lie above the common mode,
+which holds for every table of nine levels or more. For a sine of
+amplitude A per side, the fitted polynomial gives a fundamental of
+a1 A + 3/4 a3 A^3 + 5/8 a5 A^5 and a third harmonic of
+1/4 a3 A^3 + 5/16 a5 A^5. The printed figures are given in the
+following table.
+
+.. list-table:: Ns cell linearity figures
+   :header-rows: 1
+
+   * - Figure
+     - Unit
+     - Meaning
+   * - hd3_db
+     - dB
+     - fundamental over third harmonic at -4.2 dBFS, A = 0.2466 V per
+       side
+   * - hd3_fs_db
+     - dB
+     - the same at full scale, A = 0.4 V, for information
+   * - gain_ff
+     - fF
+     - a1, the input path's charge per volt
+   * - residual_ppm
+     - ppm
+     - rms misfit of the odd part, against the fitted odd charge at
+       0.4 V
+
+The script exits with status 1 and prints no figure when the log holds
+fewer than nine levels, a level without its charge or a charge without
+its level, a value that is not a finite number, a level_count that
+differs from the levels printed, a level without its mirror about the
+common mode, a repeated level, levels that do not reach 0.4 V from the
+common mode, or an odd part without a fundamental (a cell that moves no
+charge). signoff then fails the row. A third harmonic under 1e-10 of the
+fundamental is printed as 200 dB, so a linear table never divides by
+zero and reads far above the limit. The own stretch row nscell_hd3 holds
+hd3_db to at least 90 dB at every corner.
+
+The bench runs with reltol 1e-5, chgtol 1e-17 C and a largest step of
+1 ns. The settings were compared on one extracted netlist at the typical
+corner in plain ngspice with signoff's header, at most two runs side by
+side on one thread each, as given in the following table. reltol 1e-4 reads the
+figure up to 0.4 dB high, and a smaller step changes nothing at
+reltol 1e-5.
+
+.. list-table:: Ns cell linearity under other solver settings, typical corner
+   :header-rows: 1
+
+   * - reltol
+     - Largest step
+     - hd3_db
+     - hd3_fs_db
+     - Run time (s)
+   * - 1e-4
+     - 100 ps
+     - 83.80
+     - 76.57
+     - 136
+   * - 1e-4
+     - 400 ps
+     - 83.84
+     - 76.52
+     - 50
+   * - 1e-4
+     - 1 ns
+     - 84.03
+     - 76.67
+     - 32
+   * - 1e-5
+     - 100 ps
+     - 83.64
+     - 76.54
+     - 168
+   * - 1e-5 (bench)
+     - 1 ns
+     - 83.64
+     - 76.54
+     - 62
+
+tests/test_nscell_linearity.py runs the post script as signoff does, on
+synthetic tables of 17 levels. A table of q = 500 fF x v +/- 3.3 fC/V^3
+x v^3 must read the hand values within 0.5 dB, 79.970 and 79.965 dB at
+-4.2 dBFS and 71.575 and 71.561 dB at full scale, and so must nine
+levels. An offset and a square term must not move the figure, a
+fifth-order term must be fitted, ten times the cubic must read 20 dB
+lower, and a linear table must read 200 dB. Each failure of the list
+above must exit non-zero with no figure. The whole deck runs in plain
+ngspice on tests/cases/nscell_cubic_standin.sp, an ideal cell whose
+input passes a B source of v + 0.2 v^2 +/- 0.05 v^3 ahead of the vin
+switches, so that the odd part of its charge is Cunit (v +/- 0.05 v^3).
+hd3_db must lie within 0.5 dB of the hand value, 62.40 dB for the
+positive term, and it read 62.40 dB. The deck's clock sources must be
+those of benches/nscell.sp, and the counter's window that of its
+measure.
+
+7.3.1 Second method
+~~~~~~~~~~~~~~~~~~~
+
+studies/nscell_sine.py runs studies/nscell_sine.sp on the extracted cell
+with a sine on vin and vdac at the common mode. The sine makes 3 periods
+in 32 clock periods (240 kHz) after 4 settling periods, 36 periods in
+all, and one case makes 1 period (80 kHz). The counter is gated to the
+same window in every period, so it is flat between windows, and each
+cycle's charge is the step between two flat stretches, read as their
+mean over the stored points. The DFT of the 32 charges gives the
+fundamental at bin 3 and the third harmonic at bin 9. The solver
+settings are those of the bench. The study makes the static runs of
+both orders and the sine runs in one ``signoff sim`` call at the typical
+corner on one extraction, and its figures are given in the following
+table. The floor is the largest bin that holds none of the first seven
+harmonics.
+
+.. list-table:: Ns cell third harmonic, sine against static fit, typical corner
+   :header-rows: 1
+
+   * - Order
+     - Signal (kHz)
+     - A (V)
+     - Fundamental (fC)
+     - Third (aC)
+     - Floor (aC)
+     - Sine (dB)
+     - Static fit (dB)
+   * - vdac first
+     - 240
+     - 0.4
+     - 195.43
+     - 29.54
+     - 0.10
+     - 76.41
+     - 76.47
+   * - vdac first
+     - 80
+     - 0.4
+     - 195.43
+     - 29.28
+     - 0.08
+     - 76.49
+     - 76.47
+   * - vdac first
+     - 240
+     - 0.2466
+     - 120.47
+     - 8.51
+     - 0.01
+     - 83.02
+     - 83.54
+   * - vin first
+     - 240
+     - 0.4
+     - 195.17
+     - 11.62
+     - 0.39
+     - 84.50
+     - 84.57
+   * - vin first
+     - 240
+     - 0.2466
+     - 120.36
+     - 6.75
+     - 0.04
+     - 85.03
+     - 85.14
+
+The two methods agree within 0.11 dB in four cases and within 0.52 dB
+for the vdac-first order at -4.2 dBFS, where the fit's misfit of 2 ppm
+is largest against the third harmonic. A factor of two in the third
+harmonic would be 6 dB. The sine at 80 kHz and at 240 kHz gives the same
+third harmonic within 0.1 dB, so the switches' tracking adds nothing
+visible at these frequencies. Each run took 55 to 58 s of one ngspice
+thread, with two runs side by side, on the cell as drawn before the
+order was changed (vdac switches on p1), whose copy with exchanged
+waveforms gave the vin-first figures.
+
+7.3.2 Phase-1 switch order
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the cell p1 and p1b drive only the vin switches and p1d and p1db
+only the vdac switches, so the vin switches open first. A copy of the
+linearity deck with the waveforms of p1 and p1d, and of p1b and p1db,
+exchanged opens the vdac switches first on the same cell.
+``python3 studies/nscell_switch_order.py`` writes that copy and runs both
+decks at the three corners in one ``signoff sim`` call, so both orders
+are simulated on one extraction. The measurement was first made on the
+cell as drawn with the vdac switches on p1, and the order was then
+changed in the cell and its schematic. The figures are given in the following
+table, from ``make study-order`` on the cell as now drawn
+(build/gds/ns_cap.gds of sha256 5346964e37f9), with the ngspice run time
+of each corner on one thread and two runs side by side. The run on the
+cell as drawn before read the same figures within 0.1 dB.
+
+.. list-table:: Ns cell input-path third harmonic by phase-1 order
+   :header-rows: 1
+
+   * - Corner
+     - Order
+     - hd3_db
+     - hd3_fs_db
+     - gain_ff
+     - residual_ppm
+     - Run time (s)
+   * - typical (tt, 27 C)
+     - vin first
+     - 85.20
+     - 84.65
+     - 488.05
+     - 0.53
+     - 48.2
+   * - typical (tt, 27 C)
+     - vdac first
+     - 83.60
+     - 76.52
+     - 488.34
+     - 2.09
+     - 45.8
+   * - slow-hot (ss, 85 C)
+     - vin first
+     - 88.51
+     - 94.53
+     - 537.87
+     - 0.53
+     - 46.4
+   * - slow-hot (ss, 85 C)
+     - vdac first
+     - 85.36
+     - 77.49
+     - 538.08
+     - 0.97
+     - 45.4
+   * - fast-cold (ff, -40 C)
+     - vin first
+     - 83.14
+     - 79.81
+     - 438.23
+     - 1.23
+     - 48.3
+   * - fast-cold (ff, -40 C)
+     - vdac first
+     - 81.47
+     - 75.47
+     - 438.63
+     - 3.40
+     - 51.0
+   * - limit (stretch)
+     -
+     - 90 min
+     -
+     -
+     -
+     -
+
+The order with the vin switches opening first has the lower third
+harmonic at every corner and at both amplitudes, so the cell and its
+schematic now open them first. At full scale it gains 4.3 to 17.0 dB,
+and at typical it comes within 0.3 dB of the earlier static sweep of the
+extracted cell (76.8 and 84.5 dB). At -4.2 dBFS it gains only 1.6 to
+3.2 dB. In that order the fifth-order term opposes the
+cubic near full scale, so the third harmonic does not fall with the
+square of the amplitude, and a full-scale figure cannot be carried to
+-4.2 dBFS by the 8.4 dB of a pure cubic, which had given about 93 dB.
+Neither order meets the 90 dB of nscell_hd3 at any corner. The sine of
+section 7.3.1 confirms both orders' figures at -4.2 dBFS at the typical
+corner.
 
 8. Sign-off state
 =================
@@ -1597,17 +2148,18 @@ generated device that holds several schematic devices.
      - 6
      - 4
    * - cap_array
-     - 5880.6
+     - 30951
      - 36
      - 36
    * - ns_cap
-     - 4558.7
+     - 4528.8
      - 30
      - 30
 
-``signoff run signoff/primitives.toml`` ended in SIGNOFF PASS after the
-cap_array and ns_cap rows were met, with no pending row left for the
-primitives. The cap_array and ns_cap figures are in sections 6.2 and 7.2.
+``signoff run signoff/primitives.toml`` ended in SIGNOFF PASS, with no
+pending row left for the primitives. It holds the own rows
+pair_drain_balance and array_coupling, and prints the stretch rows
+nscell_path_ratio and nscell_hd3, which are unmet (sections 7.2 and 7.3). The cap_array and ns_cap figures are in sections 6.2 and 7.2.
 A MIM unit is one generated device, and the ns_cap counts hold its 28 MOS
 of the seven switches and its two units.
 

@@ -866,8 +866,8 @@ They are listed in the following table.
 ==================================================
 
 The facts below were found while the pair bench got its drain
-capacitance and the planted faults were written as patches. They are
-listed in the following table.
+capacitance, the Ns cell bench its two paths and the planted faults were
+written as patches. They are listed in the following table.
 
 .. list-table:: Facts from the repairs
    :header-rows: 1
@@ -895,4 +895,24 @@ listed in the following table.
        patch can open with its own description.
      - new
      - tests/faults.py
+   * - 13.4
+     - A vector made by ``let`` before the first analysis lives in the
+       const plot, which every later plot sees. ``let name[i] = ...`` in
+       a later plot writes into it, so one vector can collect a figure
+       from each run of a loop. A vector made after an analysis does not
+       survive the next one, so a loop index is kept as a variable
+       (``set index = $&next``) and used as ``$index``.
+     - new
+     - benches/nscell.sp
+   * - 13.5
+     - ``alter @Vin[dc] = value`` inside a ``while`` loop sets a source
+       for the next ``tran``, and the run's operating point follows it.
+     - new
+     - benches/nscell.sp
+   * - 13.6
+     - In a B source, ``x^3`` and ``pow(x, 3)`` return the magnitude
+       cubed for a negative x (``(-2)^3`` reads 8). An odd power is
+       written as a product.
+     - new
+     - tests/cases/nscell_cubic_standin.sp
 

@@ -11,6 +11,7 @@ CLOCKS = ("p1", "p1b", "p1d", "p1db", "p2", "p2b", "p2d", "p2db")
 INPUTS = ("vin", "vdac", "vcm", "out")
 
 SWITCH_GAP = 800
+JOINT_GAP = 2000    # between a vdac switch and the next, where its y node is joined
 CLOCK_GAP = 600
 SIGNAL_GAP = 800
 CAP_GAP = 3000
@@ -54,9 +55,11 @@ def plates(order):
 def switches(order):
     """(name, a, b, clk, clkb) of every switch, grouped by capacitor.
 
-    On phase 1 every x is driven from vin on p1d and every y from vdac
-    on p1. On phase 2 x1 is driven from vcm and each y joins the next x
-    on p2d, and the last y reaches out on p2. p1 and p2 open first.
+    On phase 1 every x is driven from vin on p1 and every y from vdac
+    on p1d. On phase 2 x1 is driven from vcm and each y joins the next x
+    on p2d, and the last y reaches out on p2. p1 and p2 open first, so
+    the vin switches open before the vdac switches, the order that gave
+    the input path the lower third harmonic.
     """
     order = check_order(order)
     result = []
@@ -65,8 +68,8 @@ def switches(order):
             result.append(("cm", "vcm", "x1", "p2d", "p2db"))
         else:
             result.append((f"series{index - 1}", f"y{index - 1}", f"x{index}", "p2d", "p2db"))
-        result.append((f"in{index}", "vin", f"x{index}", "p1d", "p1db"))
-        result.append((f"dac{index}", "vdac", f"y{index}", "p1", "p1b"))
+        result.append((f"in{index}", "vin", f"x{index}", "p1", "p1b"))
+        result.append((f"dac{index}", "vdac", f"y{index}", "p1d", "p1db"))
     result.append(("out", f"y{order}", "out", "p2", "p2b"))
     return result
 
@@ -92,14 +95,15 @@ def ns_cell(order, unit, switch, name="ns_cap", kit=KIT, root="build/probe"):
 
     # Switch row
     box = switch.bbox()
-    step = box.width + SWITCH_GAP
     placed = []
-    for index, entry in enumerate(switches(order)):
-        dx = index * step - box.x0
+    dx = -box.x0
+    for entry in switches(order):
         cell.add(switch, dx=dx, prefix=f"{entry[0]}_")
         placed.append((entry, {port: pin.rect.moved(dx, 0) for port, pin in switch.ports.items()}))
+        dx += box.width + (JOINT_GAP if entry[0].startswith("dac") else SWITCH_GAP)
     left = -SIDE_REACH - LINE
-    right = len(placed) * step
+    right = dx + box.x0
+    tops = {net for _, net in plates(order)}
 
     # Clock lines on Metal3, stubs on Metal2 from each gate line
     clock_base = box.y1 + CLOCK_GAP
@@ -115,15 +119,18 @@ def ns_cell(order, unit, switch, name="ns_cap", kit=KIT, root="build/probe"):
         line = cell.paint("metal3", Rect(left, y - LINE // 2, right, y + LINE // 2))
         cell.port(net, "metal3", Rect(line.x0, line.y0, line.x0 + LINE, line.y1))
 
-    # Signal lines on Metal4: each switch terminal rises on Metal2
+    # Signal lines on Metal4: each switch terminal rises on Metal2. The y
+    # nodes have no line (see the joints below).
     signal_base = clock_y[CLOCKS[-1]] + LINE // 2 + SIGNAL_GAP
     # out sits at the top and right, clear of every line whose node moves
     # on phase 2, and vcm, which ends at the first switch, below it
-    nets = ["vin", "vdac"] + [net for pair in plates(order) for net in pair] + ["vcm", "out"]
+    nets = ["vin", "vdac"] + [bottom for bottom, _ in plates(order)] + ["vcm", "out"]
     signal_y = {net: signal_base + index * LINE_PITCH + LINE // 2 for index, net in enumerate(nets)}
     reach = {net: [] for net in nets}
     for (_, a, b, _, _), ports in placed:
         for port, net in (("a", a), ("b", b)):
+            if net in tops:
+                continue
             pad = ports[port]
             x = pad.center_x
             y = signal_y[net]
@@ -133,12 +140,35 @@ def ns_cell(order, unit, switch, name="ns_cap", kit=KIT, root="build/probe"):
             cell.paint("metal3", centered(x, y, STACK_PAD, STACK_PAD))
             reach[net].append(x)
 
-    # Capacitors, each centred over its three switches
+    # y joints: the vdac switch's b faces the a of the next switch, which
+    # also belongs to the y node, so the two meet in the gap between them
+    # and the node rises there on one via stack, with no line of its own.
+    # Its stray then is the switches' and the plate lead's alone.
+    joints = {}
+    for index, ((name, _, b, _, _), ports) in enumerate(placed):
+        if not name.startswith("dac"):
+            continue
+        (_, a, _, _, _), following = placed[index + 1]
+        if a != b:
+            raise NsError(f"switch after {name} does not take {b} on a")
+        low, high = ports["b"], following["a"]
+        x = (low.x1 + high.x0) // 2
+        x -= x % 10
+        cell.paint("metal2", Rect(low.x0, low.y0, x + LINE // 2, low.y1))
+        cell.paint("metal2", Rect(x - LINE // 2, high.y0, high.x1, high.y1))
+        cell.paint("metal2", Rect(x - LINE // 2, min(low.y0, high.y0), x + LINE // 2, max(low.y1, high.y1)))
+        y = high.center_y
+        cell.via("via2", x, y)
+        cell.via("via3", x, y)
+        cell.via("via4", x, y)
+        cell.paint("metal3", centered(x, y, STACK_PAD, STACK_PAD))
+        cell.paint("metal4", centered(x, y, STACK_PAD, STACK_PAD))
+        joints[b] = (x, y)
+
+    # Capacitors, each with its top lead over its y joint
     cap_base = signal_y[nets[-1]] + LINE // 2 + CAP_GAP + PLATE_LEAD + M5_F
     for index, (bottom, top) in enumerate(plates(order)):
-        group = [ports["a"].x0 for _, ports in placed[3 * index:3 * index + 3]]
-        x = (min(group) + max(group) + step - SWITCH_GAP) // 2
-        x -= x % 10
+        x = joints[top][0] - LEAD_OFFSET
         unit_cell = cell.place(unit, x - unit.plate // 2, cap_base, root)
         plate = unit_cell.moved(unit_cell.layout.plate)
         contact = unit_cell.moved(unit_cell.layout.top)
@@ -157,10 +187,10 @@ def ns_cell(order, unit, switch, name="ns_cap", kit=KIT, root="build/probe"):
         cell.paint("metal6", Rect(lead - TOP_LEAD // 2, drop - TOP_LEAD // 2, lead + TOP_LEAD // 2,
                                   contact.y0 + TOP_LEAD))
         cell.via("via5", lead, drop)
-        y = signal_y[top]
-        cell.paint("metal5", Rect(lead - PLATE_LEAD // 2, y - LINE // 2 - END_CAP, lead + PLATE_LEAD // 2, drop))
-        cell.via("via4", lead, y)
-        reach[top].append(lead)
+        if lead != joints[top][0]:
+            raise NsError(f"top lead of {top} misses its joint")
+        y = joints[top][1]
+        cell.paint("metal5", Rect(lead - PLATE_LEAD // 2, y - PLATE_LEAD // 2, lead + PLATE_LEAD // 2, drop))
 
     # Signal lines; out leaves on the right, the other ports on the left
     for net in nets:

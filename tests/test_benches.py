@@ -714,31 +714,43 @@ def test_array_drive_left_on_is_caught(tmp_path):
 # ------------------------------------------------------------------
 NS_DECK    = BENCHES / "nscell.sp"
 NS_STANDIN = CASES / "nscell_standin.sp"
-NS_FIGURES = ("q_fc", "cunit_ff", "error_pct")
+NS_FIGURES = ("q_fc", "cunit_ff", "error_pct", "gain_input", "gain_dac", "path_ratio", "ratio_pct",
+              "input_error_pct", "dac_error_pct", "info_dac_level_pct")
 NS_ORDER   = 2
+
+# Bench levels: the combined step, the references and the common mode
+STEP  = (1.9, 1.4)
+VREFP = 2.05
+VREFN = 1.25
+VCM   = 1.65
+DAC_LEVELS = [VREFN + level * (VREFP - VREFN) / 14 for level in range(15)]
 
 # Kit model values at cap_typ
 AREA_FF      = 1.5
 PERIMETER_FF = 0.04
 
-# The stand-in's charge is known exactly. The error is compared in
+# The stand-in's charge is known exactly. Errors are compared in
 # percentage points.
 CHARGE_TOLERANCE = 1e-4
 ERROR_TOLERANCE  = 0.01
 
 NS_CASES = {
-    "matched":    {"scale_c1": 1.0, "scale_c2": 1.0},
+    "matched":    {},
     "unequal":    {"scale_c1": 1.1, "scale_c2": 0.9},
     "half":       {"scale_c1": 0.5, "scale_c2": 0.5},
     "just_past":  {"scale_c1": 1.031, "scale_c2": 1.031},
     "just_under": {"scale_c1": 0.971, "scale_c2": 0.971},
+    "stray_y2":   {"stray_y2": 12.9e-15},
+    "stray_y1":   {"stray_y1": 13.1e-15},
+    "stray_x2":   {"stray_x2": 17.8e-15},
+    "strays":     {"stray_y1": 13.1e-15, "stray_x2": 17.8e-15, "stray_y2": 12.9e-15},
+    "dac_low":    {"dac_gain": 0.98},
+    "input_low":  {"in_gain": 0.98},
+    "offset":     {"offset_current": 1e-7},
 }
 
-
-def deck_level(deck, source):
-    match = re.search(rf"^{source}\s+\w+\s+0\s+(\S+)\s*$", deck, re.M)
-    assert match, f"no DC source {source} in the deck"
-    return float(match.group(1))
+# Width of the stand-in's offset pulse with its edges
+OFFSET_WIDTH = 11e-9
 
 
 def deck_unit_side(deck):
@@ -754,19 +766,49 @@ def mim_ff(side):
     return AREA_FF * side ** 2 + PERIMETER_FF * 4 * side
 
 
-def ideal_charge_fc(deck, unit_ff):
-    """Ns (vin - vdac) Cs / Ns^2 with Cs = Ns units."""
-    swing = deck_level(deck, "Vin") - deck_level(deck, "Vdac")
-    sampling = NS_ORDER * unit_ff
-    return NS_ORDER * swing * sampling / NS_ORDER ** 2
+def stack_charge_fc(parameters, vin, vdac, sign=1):
+    """Charge that the stand-in's stack draws from out on phase 2, in fC.
+
+    The middle node (y1 with x2) keeps its charge from phase 1, when x1
+    and x2 sit at vin and y1 and y2 at vdac, to phase 2, when x1 sits at
+    vcm and y2 at out. Strays go to VSS.
+    """
+    unit = 1e15 * parameters["unit"]
+    first, second = unit * parameters["scale_c1"], unit * parameters["scale_c2"]
+    stray_y1, stray_x2, stray_y2 = (1e15 * parameters[name] for name in ("stray_y1", "stray_x2", "stray_y2"))
+    vin = VCM + parameters["in_gain"] * (vin - VCM)
+    vdac = VCM + parameters["dac_gain"] * (vdac - VCM)
+    if sign < 0:
+        vin, vdac = vdac, vin
+    held = first * (vdac - vin) + second * (vin - vdac) + stray_y1 * vdac + stray_x2 * vin
+    middle = (held + (first + second) * VCM) / (first + second + stray_y1 + stray_x2)
+    offset = 1e15 * parameters["offset_current"] * OFFSET_WIDTH
+    return second * (VCM - middle) + stray_y2 * VCM - second * (vdac - vin) - stray_y2 * vdac + offset
 
 
-def standin_charge_fc(deck, parameters, sign=1):
-    """Charge of the stand-in's stack of two precharged capacitors in series."""
-    swing = deck_level(deck, "Vin") - deck_level(deck, "Vdac")
-    first = 1e15 * parameters["unit"] * parameters["scale_c1"]
-    second = 1e15 * parameters["unit"] * parameters["scale_c2"]
-    return sign * 2 * swing * first * second / (first + second)
+def ns_hand(parameters, sign=1, step=STEP):
+    """Hand figures of the bench on the stand-in with PARAMETERS."""
+    unit = 1e15 * parameters["unit"]
+    combined = stack_charge_fc(parameters, *step, sign)
+    ideal = (step[0] - step[1]) * unit
+    span = (VREFP - VREFN) * unit
+    gain_input = (stack_charge_fc(parameters, VREFP, VCM, sign)
+                  - stack_charge_fc(parameters, VREFN, VCM, sign)) / span
+    gain_dac = (stack_charge_fc(parameters, VCM, VREFN, sign)
+                - stack_charge_fc(parameters, VCM, VREFP, sign)) / span
+    levels = [100 * (stack_charge_fc(parameters, VCM, level, sign) - (VCM - level) * unit)
+              / ((VCM - VREFN) * unit) for level in DAC_LEVELS]
+    return {
+        "q_fc":            combined,
+        "error_pct":       100 * abs(combined - ideal) / abs(ideal),
+        "gain_input":      gain_input,
+        "gain_dac":        gain_dac,
+        "path_ratio":      gain_input / gain_dac,
+        "ratio_pct":       100 * abs(gain_input / gain_dac - 1),
+        "input_error_pct": 100 * abs(gain_input - 1),
+        "dac_error_pct":   100 * abs(gain_dac - 1),
+        "levels":          levels,
+    }
 
 
 def ns_run(folder, changes, deck=None, text=None):
@@ -774,27 +816,31 @@ def ns_run(folder, changes, deck=None, text=None):
     if text:
         standin.write_text(text(standin.read_text()))
     values = run_bench(deck or NS_DECK.read_text(), standin, folder, NS_FIGURES)
-    return {name: value for name, [value] in values.items()}, parameters
+    return values, parameters
 
 
-def ns_hand(deck, parameters, sign=1):
-    unit = mim_ff(deck_unit_side(deck))
-    charge = standin_charge_fc(deck, parameters, sign)
-    ideal = ideal_charge_fc(deck, unit)
-    return charge, unit, 100 * abs(charge - ideal) / abs(ideal)
+def assert_matches_hand(values, hand):
+    assert values["q_fc"] == [pytest.approx(hand["q_fc"], rel=CHARGE_TOLERANCE)]
+    for name in ("gain_input", "gain_dac", "path_ratio"):
+        assert values[name] == [pytest.approx(hand[name], abs=CHARGE_TOLERANCE)], name
+    for name in ("error_pct", "ratio_pct", "input_error_pct", "dac_error_pct"):
+        assert values[name] == [pytest.approx(hand[name], abs=ERROR_TOLERANCE)], name
+    assert values["info_dac_level_pct"] == [pytest.approx(level, abs=ERROR_TOLERANCE)
+                                            for level in hand["levels"]]
 
 
 # The vin and vdac switches of both capacitors swapped
 def inputs_swapped(text):
-    for old, new in (("S1 vin  x1", "S1 vdac x1"), ("S2 vin  x2", "S2 vdac x2"),
-                     ("S3 vdac y1", "S3 vin  y1"), ("S4 vdac y2", "S4 vin  y2")):
+    for old, new in (("S1 vin_in  x1", "S1 vdac_in x1"), ("S2 vin_in  x2", "S2 vdac_in x2"),
+                     ("S3 vdac_in y1", "S3 vin_in  y1"), ("S4 vdac_in y2", "S4 vin_in  y2")):
         text = substituted(text, old, new)
     return text
 
 
-# Vin and Vdac levels swapped, so vin lies under vdac
+# Vin and Vdac of the combined step swapped, so vin lies under vdac
 def step_reversed(deck):
-    return substituted(deck, "Vin   vin  0 1.9\nVdac  vdac 0 1.4", "Vin   vin  0 1.4\nVdac  vdac 0 1.9")
+    deck = substituted(deck, "alter @Vin[dc] = 1.9", "alter @Vin[dc] = 1.4")
+    return substituted(deck, "alter @Vdac[dc] = 1.4", "alter @Vdac[dc] = 1.9")
 
 
 # Faults
@@ -810,8 +856,23 @@ def sample_past_the_run(deck):
     return substituted(deck, "find across at=570.625n", "find across at=800n")
 
 
+def gain_signed(deck):
+    deck = substituted(deck, "let input_error_pct = 100 * abs(gain_input - 1)",
+                       "let input_error_pct = 100 * (gain_input - 1)")
+    return substituted(deck, "let dac_error_pct = 100 * abs(gain_dac - 1)", "let dac_error_pct = 100 * (gain_dac - 1)")
+
+
 def ideal_signed(deck):
-    return substituted(deck, "/ abs(ideal)", "/ ideal")
+    return substituted(deck, "/ abs(ideal_step)", "/ ideal_step")
+
+
+def ratio_signed(deck):
+    return substituted(deck, "let ratio_pct = 100 * abs(path_ratio - 1)", "let ratio_pct = 100 * (path_ratio - 1)")
+
+
+def one_dac_point(deck):
+    return substituted(deck, "(q_dac[14] - q_dac[0]) / (ideal_dac[14] - ideal_dac[0])",
+                       "q_dac[14] / ideal_dac[14]")
 
 
 def test_ns_deck_unit_is_the_drawn_size():
@@ -826,58 +887,83 @@ def test_ns_standin_unit_is_the_drawn_size():
 
 @pytest.mark.parametrize("case", NS_CASES)
 def test_ns_figures_match_hand(case, tmp_path):
-    deck = NS_DECK.read_text()
     values, parameters = ns_run(tmp_path, NS_CASES[case])
-    charge, unit, error = ns_hand(deck, parameters)
-    assert values["q_fc"] == pytest.approx(charge, rel=CHARGE_TOLERANCE)
-    assert values["cunit_ff"] == pytest.approx(unit, rel=1e-6)
-    assert values["error_pct"] == pytest.approx(error, abs=ERROR_TOLERANCE)
+    assert values["cunit_ff"] == [pytest.approx(1e15 * parameters["unit"], rel=1e-6)]
+    assert_matches_hand(values, ns_hand(parameters))
+
+
+# A stray on a y node raises the DAC path, one on x2 lowers the input
+# path, and a low DAC gain puts the ratio above one
+@pytest.mark.parametrize("case, above", [("stray_y2", False), ("stray_x2", False), ("dac_low", True),
+                                         ("input_low", False)])
+def test_ns_path_ratio_takes_the_side_of_the_stray(case, above, tmp_path):
+    values, parameters = ns_run(tmp_path, NS_CASES[case])
+    [ratio] = values["path_ratio"]
+    assert (ratio > 1) is above
+    assert values["ratio_pct"] == [pytest.approx(100 * abs(ratio - 1), abs=ERROR_TOLERANCE)]
+    assert abs(ratio - 1) > 0.015
+
+
+def test_ns_stray_on_y2_raises_the_dac_path_by_its_share(tmp_path):
+    values, parameters = ns_run(tmp_path, NS_CASES["stray_y2"])
+    share = NS_CASES["stray_y2"]["stray_y2"] / parameters["unit"]
+    assert values["gain_dac"] == [pytest.approx(1 + share, abs=CHARGE_TOLERANCE)]
+    assert values["gain_input"] == [pytest.approx(1, abs=CHARGE_TOLERANCE)]
+
+
+ERRORS = ("error_pct", "input_error_pct", "dac_error_pct")
 
 
 def test_ns_half_charge_reads_fifty_percent(tmp_path):
     values, _ = ns_run(tmp_path, NS_CASES["half"])
-    assert values["error_pct"] == pytest.approx(50, abs=ERROR_TOLERANCE)
+    for name in ERRORS:
+        assert values[name] == [pytest.approx(50, abs=ERROR_TOLERANCE)], name
 
 
 def test_ns_wrong_sign_reads_two_hundred_percent(tmp_path):
-    deck = NS_DECK.read_text()
     values, parameters = ns_run(tmp_path, NS_CASES["matched"], text=inputs_swapped)
-    charge, _, error = ns_hand(deck, parameters, sign=-1)
-    assert values["q_fc"] == pytest.approx(charge, rel=CHARGE_TOLERANCE)
-    assert values["q_fc"] < 0
-    assert values["error_pct"] == pytest.approx(error, abs=ERROR_TOLERANCE)
-    assert error == pytest.approx(200, abs=ERROR_TOLERANCE)
+    hand = ns_hand(parameters, sign=-1)
+    assert_matches_hand(values, hand)
+    for name in ERRORS:
+        assert hand[name] == pytest.approx(200, abs=ERROR_TOLERANCE), name
 
 
-@pytest.mark.parametrize("case", ["matched", "unequal"])
+# Each path's gain is taken between a step up and a step down, and the
+# combined step's error is over the magnitude of its ideal charge, so a
+# charge short of the ideal or a negative step gives a positive error
+@pytest.mark.parametrize("case", ["just_under", "unequal"])
+def test_ns_errors_below_one_read_positive(case, tmp_path):
+    values, parameters = ns_run(tmp_path, NS_CASES[case])
+    assert all(gain < 1 for gain in values["gain_input"] + values["gain_dac"])
+    assert all(values[name][0] > 0 for name in ERRORS)
+
+
+@pytest.mark.parametrize("case", ["matched", "unequal", "stray_y2"])
 def test_ns_negative_step_reads_positive_error(case, tmp_path):
-    deck = step_reversed(NS_DECK.read_text())
-    values, parameters = ns_run(tmp_path, NS_CASES[case], deck=deck)
-    charge, unit, error = ns_hand(deck, parameters)
-    assert ideal_charge_fc(deck, unit) < 0
-    assert values["q_fc"] == pytest.approx(charge, rel=CHARGE_TOLERANCE)
-    assert values["q_fc"] < 0
-    assert values["error_pct"] > 0
-    assert values["error_pct"] == pytest.approx(error, abs=ERROR_TOLERANCE)
+    values, parameters = ns_run(tmp_path, NS_CASES[case], deck=step_reversed(NS_DECK.read_text()))
+    hand = ns_hand(parameters, step=STEP[::-1])
+    assert values["q_fc"][0] < 0
+    assert values["q_fc"] == [pytest.approx(hand["q_fc"], rel=CHARGE_TOLERANCE)]
+    assert values["error_pct"] == [pytest.approx(hand["error_pct"], abs=ERROR_TOLERANCE)]
+    assert values["error_pct"][0] >= 0
 
 
-def test_ns_negative_step_wrong_sign_reads_two_hundred_percent(tmp_path):
-    deck = step_reversed(NS_DECK.read_text())
-    values, parameters = ns_run(tmp_path, NS_CASES["matched"], deck=deck, text=inputs_swapped)
-    charge, _, error = ns_hand(deck, parameters, sign=-1)
-    assert values["q_fc"] == pytest.approx(charge, rel=CHARGE_TOLERANCE)
-    assert values["q_fc"] > 0
-    assert values["error_pct"] == pytest.approx(error, abs=ERROR_TOLERANCE)
-    assert error == pytest.approx(200, abs=ERROR_TOLERANCE)
+def test_ns_signed_division_is_caught(tmp_path):
+    deck = ideal_signed(step_reversed(NS_DECK.read_text()))
+    values, parameters = ns_run(tmp_path, NS_CASES["unequal"], deck=deck)
+    error = ns_hand(parameters, step=STEP[::-1])["error_pct"]
+    assert error > 10 * ERROR_TOLERANCE
+    assert values["error_pct"] == [pytest.approx(-error, abs=ERROR_TOLERANCE)]
 
 
 @pytest.mark.parametrize("case, past", [("just_past", True), ("just_under", False)])
 def test_ns_limit_is_judged_on_the_right_side(case, past, tmp_path):
     limit = spec_limit("ns_transfer_error")
     values, parameters = ns_run(tmp_path, NS_CASES[case])
-    _, _, error = ns_hand(NS_DECK.read_text(), parameters)
-    assert abs(error - limit) < 0.2
-    assert (values["error_pct"] > limit) is past
+    hand = ns_hand(parameters)
+    for name in ERRORS:
+        assert abs(hand[name] - limit) < 0.2, name
+        assert (values[name][0] > limit) is past, name
 
 
 @pytest.mark.parametrize("fault, expected", [
@@ -886,17 +972,24 @@ def test_ns_limit_is_judged_on_the_right_side(case, past, tmp_path):
 ], ids=["window_in_phase1", "sign_dropped"])
 def test_ns_fault_is_caught(fault, expected, tmp_path):
     values, _ = ns_run(tmp_path, NS_CASES["matched"], deck=fault(NS_DECK.read_text()))
-    assert values["error_pct"] == pytest.approx(expected, abs=ERROR_TOLERANCE)
+    for name in ERRORS:
+        assert values[name] == [pytest.approx(expected, abs=ERROR_TOLERANCE)], name
 
 
-# The old division by the signed ideal charge reads a negative error for
-# a negative step, and a positive step does not show it.
-def test_ns_signed_division_is_caught(tmp_path):
-    deck = ideal_signed(step_reversed(NS_DECK.read_text()))
-    values, parameters = ns_run(tmp_path, NS_CASES["unequal"], deck=deck)
-    _, _, error = ns_hand(deck, parameters)
-    assert error > 10 * ERROR_TOLERANCE
-    assert values["error_pct"] == pytest.approx(-error, abs=ERROR_TOLERANCE)
+def test_ns_signed_errors_are_caught(tmp_path):
+    deck = ratio_signed(gain_signed(NS_DECK.read_text()))
+    values, parameters = ns_run(tmp_path, NS_CASES["just_under"], deck=deck)
+    assert values["input_error_pct"][0] < 0 and values["dac_error_pct"][0] < 0
+    values, parameters = ns_run(tmp_path, NS_CASES["stray_y2"], deck=deck)
+    assert values["ratio_pct"][0] < 0
+
+
+# A gain from one point takes the offset charge for gain
+def test_ns_dac_gain_from_one_point_is_caught(tmp_path):
+    values, parameters = ns_run(tmp_path, NS_CASES["offset"], deck=one_dac_point(NS_DECK.read_text()))
+    hand = ns_hand(parameters)
+    assert hand["gain_dac"] == pytest.approx(1, abs=CHARGE_TOLERANCE)
+    assert values["gain_dac"][0] == pytest.approx(1 - 1.1 / 199.9, abs=1e-3)
 
 
 def test_ns_failed_measure_prints_no_figure(tmp_path):
@@ -911,12 +1004,13 @@ TYPICAL = (("cornerMOShv.lib", "mos_tt"), ("cornerCAP.lib", "cap_typ"), ("corner
 
 
 def test_ns_schematic_transfer_matches_hand(tmp_path):
-    deck = NS_DECK.read_text()
     cells = netlist.netlist("ns_cap", ROOT)
-    values = run_bench(deck, cells, tmp_path, NS_FIGURES, sections=TYPICAL)
+    values = run_bench(NS_DECK.read_text(), cells, tmp_path, NS_FIGURES, sections=TYPICAL)
     [charge] = values["q_fc"]
-    hand = ideal_charge_fc(deck, mim_ff(sizing.sizes()["ns_unit_w"]))
+    hand = (STEP[0] - STEP[1]) * mim_ff(sizing.sizes()["ns_unit_w"])
     assert charge == pytest.approx(hand, rel=0.03)
+    assert values["gain_input"] == [pytest.approx(1, abs=0.03)]
+    assert values["gain_dac"] == [pytest.approx(1, abs=0.03)]
 
 
 def test_ns_schematic_run_without_kit_fails(tmp_path, monkeypatch):

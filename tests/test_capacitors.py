@@ -61,12 +61,16 @@ def test_pitch_just_under_m5_f_is_refused():
         pitches(unit, 3, 10.875)
 
 
-def test_pitch_at_m5_f_is_taken():
+# A TopMetal1 shield track of 1.64 um between two 8.68 um contacts, 1.64 um
+# from each, sets the column pitch, and the channel sets the row pitch
+def test_pitch_at_the_shield_rule_is_taken():
     unit = mim(9.08)
-    across, down = pitches(unit, 3, 10.88)
-    assert across == 10880
-    # Three TopMetal2 lines of 2 um at 2 um spacing set the row pitch
-    assert down == 12000
+    assert caparray.shielded_pitch(unit) == 13600
+    with pytest.raises(ArrayError, match="shield"):
+        pitches(unit, 3, 10.88)
+    across, down = pitches(unit, 3, 13.6)
+    assert across == 13600
+    assert down == unit.plate + caparray.channel(3) == 54200
 
 
 def test_narrow_plate_takes_the_m5_e_space():
@@ -77,7 +81,7 @@ def test_narrow_plate_takes_the_m5_e_space():
 @pytest.mark.parametrize("pitch", [float("inf"), "11", None])
 def test_garbled_pitch_is_refused(pitch):
     if pitch is None:
-        assert pitches(mim(9.08), 2)[0] == 10880
+        assert pitches(mim(9.08), 2)[0] == 13600
         return
     with pytest.raises(ArrayError):
         pitches(mim(9.08), 2, pitch)
@@ -158,11 +162,11 @@ def test_switches_of_ns_two():
     table = {name: rest for name, *rest in nscell.switches(2)}
     assert table == {
         "cm":      ["vcm", "x1", "p2d", "p2db"],
-        "in1":     ["vin", "x1", "p1d", "p1db"],
-        "dac1":    ["vdac", "y1", "p1", "p1b"],
+        "in1":     ["vin", "x1", "p1", "p1b"],
+        "dac1":    ["vdac", "y1", "p1d", "p1db"],
         "series1": ["y1", "x2", "p2d", "p2db"],
-        "in2":     ["vin", "x2", "p1d", "p1db"],
-        "dac2":    ["vdac", "y2", "p1", "p1b"],
+        "in2":     ["vin", "x2", "p1", "p1b"],
+        "dac2":    ["vdac", "y2", "p1d", "p1db"],
         "out":     ["y2", "out", "p2", "p2b"],
     }
     assert len(nscell.switches(3)) == 10
@@ -186,7 +190,16 @@ def test_ns_cell_refuses_a_switch_without_ports(tmp_path):
         ns_cell(2, mim(18.2), switch)
 
 
-def test_array_refuses_more_lines_than_fit_under_a_plate(tmp_path):
-    capacitors = [(f"c{index}", 2) for index in range(8)]
-    with pytest.raises(ArrayError, match="Metal4 lines"):
+# The TopMetal1 plane over the side lines grows by 6.82 um a capacitor
+# and takes no slit, so four capacitors are drawn and five are refused
+def test_array_of_four_capacitors_draws(tmp_path):
+    capacitors = [(f"c{index}", 2) for index in range(4)]
+    cell = cap_array(mim(5.0), capacitors, root=str(tmp_path))
+    assert len(cell.devices) == len(caparray.ringed(placement(capacitors))) ** 2
+
+
+@pytest.mark.parametrize("count", [5, 8])
+def test_array_of_more_capacitors_is_refused(count, tmp_path):
+    capacitors = [(f"c{index}", 2) for index in range(count)]
+    with pytest.raises(ArrayError, match=rf"{count} capacitors .* 30 um of Slt.c.TM1 \(at most 4"):
         cap_array(mim(5.0), capacitors, root=str(tmp_path))

@@ -217,10 +217,10 @@ NS_PORTS    = ["vin", "vdac", "vcm", "out", "p1", "p1b", "p1d", "p1db",
 
 NS_CAPACITORS = {"XC1": ["y1", "x1"], "XC2": ["y2", "x2"]}
 NS_SWITCHES = {
-    "XS1": ["vin", "x1", "p1d", "p1db"],
-    "XS2": ["vin", "x2", "p1d", "p1db"],
-    "XS3": ["vdac", "y1", "p1", "p1b"],
-    "XS4": ["vdac", "y2", "p1", "p1b"],
+    "XS1": ["vin", "x1", "p1", "p1b"],
+    "XS2": ["vin", "x2", "p1", "p1b"],
+    "XS3": ["vdac", "y1", "p1d", "p1db"],
+    "XS4": ["vdac", "y2", "p1d", "p1db"],
     "XS5": ["vcm", "x1", "p2d", "p2db"],
     "XS6": ["y1", "x2", "p2d", "p2db"],
     "XS7": ["y2", "out", "p2", "p2b"],

@@ -304,7 +304,7 @@ def with_window(deck, start, stop):
 
 def without_line(deck, start):
     lines = deck.splitlines(keepends=True)
-    kept = [line for line in lines if not line.startswith(start)]
+    kept = [line for line in lines if not line.lstrip().startswith(start)]
     assert len(kept) == len(lines) - 1, f"no single line starting {start!r}"
     return "".join(kept)
 

@@ -49,10 +49,10 @@ N -80 250 -120 250 {lab=vin}
 C {lab_pin.sym} -120 250 0 0 {name=lS1a sig_type=std_logic lab=vin}
 N -80 270 -120 270 {lab=x1}
 C {lab_pin.sym} -120 270 0 0 {name=lS1b sig_type=std_logic lab=x1}
-N -80 290 -120 290 {lab=p1d}
-C {lab_pin.sym} -120 290 0 0 {name=lS1clk sig_type=std_logic lab=p1d}
-N 80 250 120 250 {lab=p1db}
-C {lab_pin.sym} 120 250 2 0 {name=lS1clkb sig_type=std_logic lab=p1db}
+N -80 290 -120 290 {lab=p1}
+C {lab_pin.sym} -120 290 0 0 {name=lS1clk sig_type=std_logic lab=p1}
+N 80 250 120 250 {lab=p1b}
+C {lab_pin.sym} 120 250 2 0 {name=lS1clkb sig_type=std_logic lab=p1b}
 N 80 270 120 270 {lab=VDD}
 C {lab_pin.sym} 120 270 2 0 {name=lS1VDD sig_type=std_logic lab=VDD}
 N 80 290 120 290 {lab=VSS}
@@ -62,10 +62,10 @@ N 270 250 230 250 {lab=vin}
 C {lab_pin.sym} 230 250 0 0 {name=lS2a sig_type=std_logic lab=vin}
 N 270 270 230 270 {lab=x2}
 C {lab_pin.sym} 230 270 0 0 {name=lS2b sig_type=std_logic lab=x2}
-N 270 290 230 290 {lab=p1d}
-C {lab_pin.sym} 230 290 0 0 {name=lS2clk sig_type=std_logic lab=p1d}
-N 430 250 470 250 {lab=p1db}
-C {lab_pin.sym} 470 250 2 0 {name=lS2clkb sig_type=std_logic lab=p1db}
+N 270 290 230 290 {lab=p1}
+C {lab_pin.sym} 230 290 0 0 {name=lS2clk sig_type=std_logic lab=p1}
+N 430 250 470 250 {lab=p1b}
+C {lab_pin.sym} 470 250 2 0 {name=lS2clkb sig_type=std_logic lab=p1b}
 N 430 270 470 270 {lab=VDD}
 C {lab_pin.sym} 470 270 2 0 {name=lS2VDD sig_type=std_logic lab=VDD}
 N 430 290 470 290 {lab=VSS}
@@ -75,10 +75,10 @@ N 620 250 580 250 {lab=vdac}
 C {lab_pin.sym} 580 250 0 0 {name=lS3a sig_type=std_logic lab=vdac}
 N 620 270 580 270 {lab=y1}
 C {lab_pin.sym} 580 270 0 0 {name=lS3b sig_type=std_logic lab=y1}
-N 620 290 580 290 {lab=p1}
-C {lab_pin.sym} 580 290 0 0 {name=lS3clk sig_type=std_logic lab=p1}
-N 780 250 820 250 {lab=p1b}
-C {lab_pin.sym} 820 250 2 0 {name=lS3clkb sig_type=std_logic lab=p1b}
+N 620 290 580 290 {lab=p1d}
+C {lab_pin.sym} 580 290 0 0 {name=lS3clk sig_type=std_logic lab=p1d}
+N 780 250 820 250 {lab=p1db}
+C {lab_pin.sym} 820 250 2 0 {name=lS3clkb sig_type=std_logic lab=p1db}
 N 780 270 820 270 {lab=VDD}
 C {lab_pin.sym} 820 270 2 0 {name=lS3VDD sig_type=std_logic lab=VDD}
 N 780 290 820 290 {lab=VSS}
@@ -88,10 +88,10 @@ N 970 250 930 250 {lab=vdac}
 C {lab_pin.sym} 930 250 0 0 {name=lS4a sig_type=std_logic lab=vdac}
 N 970 270 930 270 {lab=y2}
 C {lab_pin.sym} 930 270 0 0 {name=lS4b sig_type=std_logic lab=y2}
-N 970 290 930 290 {lab=p1}
-C {lab_pin.sym} 930 290 0 0 {name=lS4clk sig_type=std_logic lab=p1}
-N 1130 250 1170 250 {lab=p1b}
-C {lab_pin.sym} 1170 250 2 0 {name=lS4clkb sig_type=std_logic lab=p1b}
+N 970 290 930 290 {lab=p1d}
+C {lab_pin.sym} 930 290 0 0 {name=lS4clk sig_type=std_logic lab=p1d}
+N 1130 250 1170 250 {lab=p1db}
+C {lab_pin.sym} 1170 250 2 0 {name=lS4clkb sig_type=std_logic lab=p1db}
 N 1130 270 1170 270 {lab=VDD}
 C {lab_pin.sym} 1170 270 2 0 {name=lS4VDD sig_type=std_logic lab=VDD}
 N 1130 290 1170 290 {lab=VSS}

@@ -28,6 +28,8 @@ set-up on a fresh machine and run the work.
 | `make study-dummies` | After `make signoff`, runs the switch bench with and without the dummies (Layout primitives of sg13hv, section 2.1) |
 | `make study-benches` | Runs the pair and mirror benches and the mirror's saturation window on the schematics at the three corners in plain ngspice (Layout primitives of sg13hv, sections 4.1 and 5.1) |
 | `make study-drains` | After `make signoff`, measures the pair's drain capacitance by the bench's AC runs and by a step charge, on the schematic and the extracted cell (Layout primitives of sg13hv, section 4.1) |
+| `make study-order` | After `make layout`, measures the Ns cell's input-path third harmonic with either phase-1 order at the three corners (Layout primitives of sg13hv, section 7.3.2) |
+| `make study-sine` | After `make layout`, compares the static fit of the third harmonic with a sine and its DFT at typical (same datasheet, section 7.3.1) |
 | `make study-capacitors` | Runs the array and Ns cell benches on the schematics at the three corners in plain ngspice, and the Ns cell bench under other solver settings (Layout primitives of sg13hv, sections 6.1 and 7.1) |
 | `make study-devices` | Measures the hv MOS table (gm/ID, gate capacitance, flicker) at the three corners and writes studies/hv_devices.csv, which the sizing code reads |
 | `make study-ota` | Prints the sizing report, and runs the OTA's loop, step and noise benches on its schematic at the three corners and with a half-width input pair (Low-power integrator on the schematic, sections 2.3 to 2.5) |
@@ -93,8 +95,7 @@ project's own rows. Rows added to the locked list,
 
 The figures below come from `signoff run signoff/primitives.toml`, as
 written to build/signoff/primitives/spec/values.csv, report.json and the
-benches' run logs by the
-run in .ci/run on a clean clone. The switch, the pair, the mirror and the
+benches' run logs by a run on the development machine before the landing. The switch, the pair, the mirror and the
 Ns cell are extracted with wire resistance, the array with capacitance only.
 
 | Figure | Typical | Slow-hot | Fast-cold | Limit |
@@ -105,14 +106,20 @@ Ns cell are extracted with wire resistance, the array with capacitance only.
 | pair.offset_mv | 0.00031 | 0.00031 | 0.00031 | 0.5 max |
 | pair.drain_balance_ff | 0.0139 | 0.0139 | 0.0139 | 0.5 max (own row) |
 | mirror.error_pct | 0.576 | 0.578 | 0.592 | 2 max |
-| array.error_pct | 0.115 | 0.105 | 0.128 | 1 max |
-| nscell.error_pct | 1.704 | 1.561 | 1.868 | 3 max |
-| nscell.q_fc | 254.14 | 279.08 | 229.19 | (249.89 by hand at typical) |
+| array.error_pct | 0.0008 | 0.0008 | 0.0009 | 1 max |
+| array.coupling_pct | 0.153 | 0.139 | 0.170 | 0.5 max (own row) |
+| nscell.error_pct | 1.117 | 1.055 | 1.169 | 3 max |
+| nscell.q_fc | 252.68 | 277.69 | 227.62 | (249.89 by hand at typical) |
+| nscell.input_error_pct | 2.39 | 2.15 | 2.69 | not yet held |
+| nscell.dac_error_pct | 4.87 | 4.51 | 5.32 | not yet held, over 3 |
+| nscell.ratio_pct | 6.92 | 6.37 | 7.61 | 2 max (stretch, unmet) |
+| nscell_linearity.hd3_db | 85.2 | 88.5 | 83.1 | 90 min (stretch, unmet) |
 
 The Ns cell's figures scatter by up to 0.03 % (absolute) between builds
 of the same layout, because Magic's resistance extraction gives it a
-different wire network in each build (Tool behaviour, 9.8). The later CI
-run read nscell.error_pct of 1.708, 1.564 and 1.845 %.
+different wire network in each build (Tool behaviour, 9.8). The DAC
+path's error is printed without a row until the cell meets 3 % on it
+(Layout primitives of sg13hv, section 7.2).
 
 | Cell | Area (um^2) |
 |---|---|
@@ -121,8 +128,8 @@ run read nscell.error_pct of 1.708, 1.564 and 1.845 %.
 | guard_nwell | 65.6 |
 | diffpair | 316.9 |
 | mirror | 431.9 |
-| cap_array | 5880.6 |
-| ns_cap | 4558.7 |
+| cap_array | 30951 |
+| ns_cap | 4528.8 |
 
 ## Sizing, the OTA and the integrator
 
