@@ -14,7 +14,7 @@ CONFIGS     ?= $(wildcard signoff/*.toml)
 SIGNOFF      = $(filter-out %.limits.toml,$(CONFIGS))
 STUDY        = build/study
 
-.PHONY: all setup tools sizes netlist layout rings signoff test study-switch study-dummies study-benches study-capacitors study-devices study-ota study-noise study-drains study-order study-sine clean
+.PHONY: all setup tools sizes netlist layout rings signoff test study-switch study-dummies study-benches study-capacitors study-devices study-ota study-noise study-drains study-order study-sine study-integrator-ns clean
 
 all: signoff
 
@@ -105,6 +105,13 @@ study-order: setup
 
 study-sine: setup
 	$(PYTHON) studies/nscell_sine.py
+
+# Integrator step bench on its schematic with the extracted Ns cell, with
+# the drawn CI and with 18.31 um CI units; needs a finished make signoff
+study-integrator-ns: setup
+	$(PYTHON) -m frontend.netlist integrator
+	$(PYTHON) studies/integrator_extracted_ns.py
+	$(PYTHON) studies/integrator_extracted_ns.py --ci-side 18.31
 
 # Array and Ns cell benches on the schematics at the three corners, and
 # the Ns cell bench under other solver settings

@@ -914,8 +914,12 @@ sections 6.2, 7.2 and 7.3).
      - The combined step stays held by ns_transfer_error, and each
        path's error is printed without a row. Two attempts are recorded.
        A switch with short terminal lines on the y side, or the split DAC,
-       is needed before the integrator's layout uses this cell.
-     - Ns cell bench at three corners in ``make signoff``.
+       is needed to meet 3 %. The integrator's gain row holds on both
+       paths at every corner with this cell if CI is placed between the
+       path gains (18.31 um units, 1.23 % more).
+     - Ns cell bench at three corners in ``make signoff``, and ``make
+       study-integrator-ns``: the drawn CI misses the row at fast-cold by
+       0.00013 on the DAC path, the larger CI holds it.
    * - 43
      - The input path's third harmonic at -4.2 dBFS is about 85 dB, not
        93 dB.

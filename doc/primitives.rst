@@ -1786,6 +1786,56 @@ lines on the y side are short, or the split DAC of the next release,
 which redraws the y side. Both attempts are recorded in the table above,
 and the work stays open.
 
+The integrator's gain row (0.5 +/- 5 %) was checked with this cell by
+``make study-integrator-ns`` (studies/integrator_extracted_ns.py). It
+runs the integrator's step bench (benches/step.sp) in plain ngspice on
+the integrator's schematic netlist with both Ns cells replaced by the
+extracted cell of the last sign-off run at each corner. The gains on the
+two paths are given in the following table, with CI of two units of the
+drawn 18.2 um and of 18.31 um, 1.23 % more capacitance.
+
+.. list-table:: Integrator gains with the extracted Ns cell
+   :header-rows: 1
+
+   * - CI unit (um)
+     - Corner
+     - gain_input
+     - gain_dac
+   * - 18.2
+     - typical
+     - 0.48857
+     - 0.52299
+   * - 18.2
+     - slow-hot
+     - 0.48967
+     - 0.52117
+   * - 18.2
+     - fast-cold
+     - 0.48718
+     - 0.52513
+   * - 18.31
+     - typical
+     - 0.48273
+     - 0.51674
+   * - 18.31
+     - slow-hot
+     - 0.48382
+     - 0.51495
+   * - 18.31
+     - fast-cold
+     - 0.48136
+     - 0.51886
+   * - limit
+     -
+     - 0.475 to 0.525
+     - 0.475 to 0.525
+
+With the drawn CI the DAC path misses the row at fast-cold by 0.00013.
+With CI placed between the two path gains both paths hold at every
+corner, the input path 1.3 % and the DAC path 1.2 % inside the row at
+worst. CI is not changed yet, because the cell's DAC path is still to be
+lowered, which would move the best CI again.
+
 Three runs of an earlier layout (two of ``make signoff`` and a CI run)
 gave error_pct within 0.03 % of each other at each corner. Magic's
 resistance extraction gave the same layout a different wire-resistance

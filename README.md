@@ -30,6 +30,7 @@ set-up on a fresh machine and run the work.
 | `make study-drains` | After `make signoff`, measures the pair's drain capacitance by the bench's AC runs and by a step charge, on the schematic and the extracted cell (Layout primitives of sg13hv, section 4.1) |
 | `make study-order` | After `make layout`, measures the Ns cell's input-path third harmonic with either phase-1 order at the three corners (Layout primitives of sg13hv, section 7.3.2) |
 | `make study-sine` | After `make layout`, compares the static fit of the third harmonic with a sine and its DFT at typical (same datasheet, section 7.3.1) |
+| `make study-integrator-ns` | After `make signoff`, runs the integrator's step bench on its schematic with the extracted Ns cell, with the drawn CI and with CI placed between the two path gains (Layout primitives of sg13hv, section 7.2) |
 | `make study-capacitors` | Runs the array and Ns cell benches on the schematics at the three corners in plain ngspice, and the Ns cell bench under other solver settings (Layout primitives of sg13hv, sections 6.1 and 7.1) |
 | `make study-devices` | Measures the hv MOS table (gm/ID, gate capacitance, flicker) at the three corners and writes studies/hv_devices.csv, which the sizing code reads |
 | `make study-ota` | Prints the sizing report, and runs the OTA's loop, step and noise benches on its schematic at the three corners and with a half-width input pair (Low-power integrator on the schematic, sections 2.3 to 2.5) |
