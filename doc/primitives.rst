@@ -1375,8 +1375,9 @@ integrator's branch. The test cell ns_cap has Ns = 2 and units of
 18.2 um, 499.8 fF at cap_typ. The Ns = 3 cell of the README's example,
 with the same units and the four-finger switch, passed the kit's DRC deck
 and LVS in one scratch ``signoff run --only drc,lvs`` against a netlist
-written from ``switches()`` and ``plates()``. It has no schematic or bench
-and is not signed off.
+written from ``switches()`` and ``plates()``, with the earlier y lines.
+It has not been run again since the y joints and the new switch order,
+has no schematic or bench and is not signed off.
 
 7.1 Ns cell bench
 -----------------

@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------
 # nscell.py   series-parallel Ns capacitor cell with its switches
 # ------------------------------------------------------------------
-from .cell import Cell
+from .cell import VIA_LAYERS, Cell
 from .geometry import Rect, centered
 from .guard import RING_WIDTH
 from .kit import KIT
@@ -20,7 +20,7 @@ LINE = 300
 LINE_PITCH = 600
 SIDE_REACH = 1000
 END_CAP = 100       # lead beyond its last via, over the 50 nm of M5.c1
-STACK_PAD = 400     # lone Metal3 of a via stack, over the 0.144 um^2 of M3.d
+STACK_PAD = 400     # lone Metal3 and Metal4 of a via stack, over the 0.144 um^2 of M3.d and M4.d
 
 # Plate leads: the bottom plate's on Metal5, the top plate's on TopMetal1
 # down to a TopVia1 clear of the bottom plate
@@ -72,6 +72,14 @@ def switches(order):
         result.append((f"dac{index}", "vdac", f"y{index}", "p1d", "p1db"))
     result.append(("out", f"y{order}", "out", "p2", "p2b"))
     return result
+
+
+def via_stack(cell, x, y, vias):
+    """VIAS stacked at (x, y), each metal between two of them padded to STACK_PAD."""
+    for via in vias:
+        cell.via(via, x, y)
+    for via in vias[1:]:
+        cell.paint(VIA_LAYERS[via][0], centered(x, y, STACK_PAD, STACK_PAD))
 
 
 def ns_cell(order, unit, switch, name="ns_cap", kit=KIT, root="build/probe"):
@@ -135,9 +143,7 @@ def ns_cell(order, unit, switch, name="ns_cap", kit=KIT, root="build/probe"):
             x = pad.center_x
             y = signal_y[net]
             cell.paint("metal2", Rect(x - LINE // 2, pad.y0, x + LINE // 2, y + LINE // 2))
-            cell.via("via2", x, y)
-            cell.via("via3", x, y)
-            cell.paint("metal3", centered(x, y, STACK_PAD, STACK_PAD))
+            via_stack(cell, x, y, ("via2", "via3"))
             reach[net].append(x)
 
     # y joints: the vdac switch's b faces the a of the next switch, which
@@ -158,11 +164,7 @@ def ns_cell(order, unit, switch, name="ns_cap", kit=KIT, root="build/probe"):
         cell.paint("metal2", Rect(x - LINE // 2, high.y0, high.x1, high.y1))
         cell.paint("metal2", Rect(x - LINE // 2, min(low.y0, high.y0), x + LINE // 2, max(low.y1, high.y1)))
         y = high.center_y
-        cell.via("via2", x, y)
-        cell.via("via3", x, y)
-        cell.via("via4", x, y)
-        cell.paint("metal3", centered(x, y, STACK_PAD, STACK_PAD))
-        cell.paint("metal4", centered(x, y, STACK_PAD, STACK_PAD))
+        via_stack(cell, x, y, ("via2", "via3", "via4"))
         joints[b] = (x, y)
 
     # Capacitors, each with its top lead over its y joint

@@ -7,8 +7,7 @@ import sys
 
 import pytest
 
-from faults import planted_copy
-from sg13hv.pair import pair
+from faults import ROOT, planted_copy
 
 # Pair drawn in a subprocess, as plain lists of shapes and ports
 DRAW = """
@@ -25,14 +24,7 @@ print(json.dumps({{
 
 
 def drawn(fingers, folder):
-    cell = pair("sg13_hv_nmos", 2.5 * fingers, 1.0, fingers, guard="ptap", root=str(folder))
-    [row] = cell.devices
-    return {
-        "shapes": [[layer, rect.x0, rect.y0, rect.x1, rect.y1] for layer, rect in cell.shapes],
-        "ports": {name: [pin.rect.x0, pin.rect.y0, pin.rect.x1, pin.rect.y1]
-                  for name, pin in cell.ports.items()},
-        "core": [row.core.x0, row.core.y0, row.core.x1, row.core.y1],
-    }
+    return drawn_in(ROOT, fingers, folder)
 
 
 def drawn_in(copy, fingers, folder):
