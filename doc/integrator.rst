@@ -121,7 +121,8 @@ below.
        the design's currents. The CMFB's capacitors are charged to it.
    * - ibias
      - in
-     - Bias current, 1.05 uA sunk into the NMOS reference
+     - Bias current sunk into the NMOS reference, 1.05 uA at every
+       corner. Below it, settling at slow-hot is not shown to hold.
    * - VDD, VSS
      - supply
      - 3.3 V and ground
@@ -428,7 +429,8 @@ current. The ports are listed below.
      - The two phases, their delayed copies and the complements
    * - ibias
      - inout
-     - 1.05 uA sunk into the OTA's reference
+     - 1.05 uA sunk into the OTA's reference at every corner. Below
+       it, settling at slow-hot is not shown to hold.
    * - VDD, VSS
      - supply
      - 3.3 V and ground
@@ -603,8 +605,11 @@ first bias of 0.9 uA the integrator settled in 145.9 ns at slow-hot
 (2.7 % margin) although the OTA bench gave 125.8 ns, because the stack's
 three series switches and the CMFB's coupling capacitors slow the
 integrator by about 20 ns. 1.0 uA gave 133.9 ns and 1.1 uA 123.7 ns, so
-1.05 uA was chosen. The gains lie within 1.0 % (input path) and 2.1 %
-(DAC path) of k = 0.5, against 5 %, and the DAC path's gain over the
+1.05 uA was chosen. These bias figures come from the step bench, which
+has the schematic Ns cell, no wiring capacitance on the virtual grounds
+or outputs and an ideal 100 ohm switch to the next stage, so they do not
+give a tolerance on ibias. The gains lie within 1.0 % (input path) and
+2.1 % (DAC path) of k = 0.5, against 5 %, and the DAC path's gain over the
 input path's is 1.028 at typical. The supply current is 20.8 uA against
 80 uA. The in-band noise is 20.41 uVrms at slow-hot (20.64 uVrms in CI), at
 least 17.4 % under the row. The step bench takes about 50 s a path at a corner, the start-up
@@ -682,6 +687,8 @@ of a two-core CI must be found again when the quantizer is built.
 ==================
 
 Neither the OTA nor the integrator has a layout, so no row is held after
-extraction. The conventional integrator, the current ratio and the
-planted faults (CI doubled, half-width pair, opened series switch) are
-still to be built. Each is open in signoff/pending.
+extraction. With the extracted Ns cell and the drawn CI the DAC path's
+gain is 0.52513 at fast-cold, over the gain row's 0.525 (Layout
+primitives of sg13hv, section 7.2). The conventional integrator, the
+current ratio and the planted faults (CI doubled, half-width pair,
+opened series switch) are still to be built. Each is open in signoff/pending.
