@@ -605,13 +605,13 @@ first bias of 0.9 uA the integrator settled in 145.9 ns at slow-hot
 (2.7 % margin) although the OTA bench gave 125.8 ns, because the stack's
 three series switches and the CMFB's coupling capacitors slow the
 integrator by about 20 ns. 1.0 uA gave 133.9 ns and 1.1 uA 123.7 ns, so
-1.05 uA was chosen. These bias figures come from the step bench, which
-has the schematic Ns cell, no wiring capacitance on the virtual grounds
-or outputs and an ideal 100 ohm switch to the next stage, so they do not
-give a tolerance on ibias. The gains lie within 1.0 % (input path) and
-2.1 % (DAC path) of k = 0.5, against 5 %, and the DAC path's gain over the
-input path's is 1.028 at typical. The supply current is 20.8 uA against
-80 uA. The in-band noise is 20.41 uVrms at slow-hot (20.64 uVrms in CI), at
+1.05 uA was chosen. The integrator's figures at 0.9, 1.0 and 1.1 uA come
+from the step bench, which has the schematic Ns cell, no wiring
+capacitance on the virtual grounds or outputs and an ideal 100 ohm
+switch to the next stage, so they do not give a tolerance on ibias. The
+gains lie within 1.0 % (input path) and 2.1 % (DAC path) of k = 0.5,
+against 5 %, and the DAC path's gain over the input path's is 1.028 at
+typical. The supply current is 20.8 uA against 80 uA. The in-band noise is 20.41 uVrms at slow-hot (20.64 uVrms in CI), at
 least 17.4 % under the row. The step bench takes about 50 s a path at a corner, the start-up
 bench about 65 s, and the noise bench about 29 minutes with eight runs
 sharing the machine's eight cores, against the plan's budget of 5
